@@ -1,0 +1,86 @@
+# ==============================================================================
+# Makefile  builds, simulates and signs off microcache-halfbitline
+# ==============================================================================
+
+SHELL       := /bin/bash
+PDK_ROOT    ?= /opt/pdk
+XSCHEMRC    := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON      ?= python3
+BUILD       := build
+CONFIG      := signoff/microcache.toml
+CORNER      ?= tt
+CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+CELLS       := $(basename $(notdir $(wildcard xschem/desc/*.py)))
+SCHEMATICS  := $(CELLS:%=xschem/%.sch)
+NETLISTS    := $(CELLS:%=$(BUILD)/xschem/%.spice)
+PLAIN       := $(CELLS:%=$(BUILD)/plain/%.spice)
+
+.PHONY: all netlists schematics benches rtl test bench signoff check clean
+
+all: netlists rtl
+
+# ------------------------------------------------------------------------------
+# Schematics and netlists
+# ------------------------------------------------------------------------------
+
+schematics: $(SCHEMATICS)
+
+xschem/%.sch: xschem/desc/%.py xschem/schgen.py
+	$(PYTHON) xschem/schgen.py $*
+
+netlists: $(NETLISTS) $(PLAIN)
+
+# xschem writes no netlist where HOME has no .xschem folder.
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(@D) $< > $(@D)/$*.log 2>&1
+	@test -s $@ || { cat $(@D)/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+# Plain ngspice runs need the top .subckt and .ends uncommented.
+$(BUILD)/plain/%.spice: $(BUILD)/xschem/%.spice
+	@mkdir -p $(@D)
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+
+# ------------------------------------------------------------------------------
+# Generated netlists and benches, kept in the tree
+# ------------------------------------------------------------------------------
+
+benches:
+	$(PYTHON) spice/gen_netlists.py
+	$(PYTHON) benches/gen_benches.py
+
+# ------------------------------------------------------------------------------
+# Controller for d_cosim
+# ------------------------------------------------------------------------------
+
+rtl: $(BUILD)/rtl/sram_ctrl_cosim.so
+
+# vlnggen names its library after a source ending in .v, so it is given a link.
+$(BUILD)/rtl/sram_ctrl_cosim.so: rtl/sram_ctrl.sv rtl/sram_ctrl_cosim.sv
+	@mkdir -p $(@D)
+	rm -f $@
+	ln -sf $(abspath rtl/sram_ctrl_cosim.sv) $(@D)/sram_ctrl_cosim.v
+	cd $(@D) && ngspice vlnggen sram_ctrl_cosim.v $(abspath rtl/sram_ctrl.sv) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -s $@ || { cat $(@D)/vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+bench: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: all
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# The continuous integration entry point
+check: test signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,96 @@
+.. ============================================================================
+.. design_notes.rst  design failures met, with cause and fix
+.. ============================================================================
+
+======================================
+microcache-halfbitline design notes
+======================================
+
+Each failure met while the first transistor-level cut was built is listed
+below with its cause and its fix. Figures come from schematic simulations.
+
+1 Bitcell
+=========
+
+1. A minimum cell (every device 0.42/0.15) gave 165 mV of read SNM at sf_hot
+   with no mismatch and a sigma of about 37 mV. At VDD/2 the low node still
+   rose to 0.25 V, because the short-channel access device carries almost the
+   same current at 0.5 V of drain voltage as at full rail. The access device
+   was lengthened to 0.50/0.40 instead of widening the pull-down.
+2. An access length of 0.22 um gave less SNM than 0.18 um, because the kit's
+   models change parameter bin between those lengths. 0.40 um was kept.
+3. Wider or longer pull-ups (0.84/0.15, or L from 0.5 to 1.0) took the write
+   trip to 0 mV at sf_hot. The pull-up stays at minimum size.
+4. The SNM extractor reported two metastable crossings on low-gain butterflies
+   at fs_cold, which have a third stable point near the middle. Each lobe is
+   now bounded by the outermost metastable crossing.
+5. A write sweep run outside sign-off, without the hsa compatibility mode,
+   jumped to the other stable state for one point and read a trip of 1934 mV.
+   The trip is taken after the last point at which the cell still holds, and a
+   test covers it.
+
+2 Sense amplifier and column periphery
+======================================
+
+1. Read switches that opened as sae rose stalled the StrongARM. The floating
+   input followed the falling tail through its gate capacitance (0.92 V to
+   0.5 V at tt) and the pair starved. The switches now open a few gate delays
+   after sae.
+2. At ss_cold the isolated inputs were kicked down to about 0.56 V, the lvt
+   pair turned off and the decision never finished. The switch delay chain
+   got long-channel stages, so isolation comes late. Kickback therefore still
+   reaches the bitlines.
+3. A 2/0.15 tail pulled both StrongARM outputs to ground before the latch saw
+   a difference, so the latch decided on its own mismatch. A 2/0.25 tail is
+   the compromise between gain and resolution at ss_cold.
+4. The NAND SR latch loaded the two StrongARM outputs unequally (nfet 1.2
+   against 0.84). Both inputs now see the same load.
+5. In the offset bench, vectors computed with let vanished when the plot
+   changed, and steps close to the trip point left q part-way between rails.
+   The decision now passes through a set variable and is taken at half the
+   supply.
+
+3 Bitline reference
+===================
+
+1. The first reference fed its NMOS diode through 3.4 Mohm into a VDD/2
+   divider, with a follower of 50/2. After a 50 ns supply ramp VBL was still
+   at 0.23 V 50 ns later, because the diode node charged the follower's 0.85 pF
+   gate through 3.4 Mohm. A larger diode current would have shifted the
+   divider node. The reference became a symmetric chain of two NMOS diodes
+   between two 150 kohm resistors, with the follower and a diode bleeder at
+   the chain's current density. Every NMOS device sits in a p-well of its own,
+   so that the two halves see the same body bias. VBL now settles within
+   about 100 ns of the ramp.
+2. With the PMOS diode on the same middle node, the PMOS branch pulled that
+   node 20 mV low at ff_hot and VBL followed it. The PMOS branch now has a
+   divider of its own and runs at about 0.1 uA, so it clamps VBL from above
+   without setting it.
+
+4 Controller and co-simulation
+==============================
+
+1. vlnggen names its library after a source ending in .v, and wrote
+   build/rtl/.so for SystemVerilog sources. The Makefile gives it a .v link
+   to the wrapper.
+2. d_cosim keeps simulating with every output at 0 when its library fails to
+   load, and ngspice still exits 0. The co-simulation test checks that the
+   library exists and fails on a load message in the log.
+3. ngspice expands no environment variable in the d_cosim library path, and a
+   model inside a subcircuit cannot be overridden from the deck. The
+   subcircuit uses the model name sram_ctrl_rtl, which each deck defines.
+4. dac_bridge has no delay parameter. A d_buffer on every output carries the
+   controller's delay.
+5. A reset that arrives in the restore phase clears both flops of a phase pair
+   at once, and their XOR could pulse wl_en and pre_b. The phase outputs are
+   gated with rst_n.
+
+5 Macro benches
+===============
+
+1. The first macro stimulus held ce high while reset was released, so an
+   access took place before the first scheduled cycle. Every input now stays
+   low until the first cycle.
+2. With ngspice's default sparse solver the macro bench ran for more than 15
+   CPU minutes at tt. KLU is selected for every run of the configuration,
+   which halved the time of a 180 ns section of the macro bench.

@@ -1,0 +1,110 @@
+.. ============================================================================
+.. design_review.rst  review findings and the runs that cover them
+.. ============================================================================
+
+=============================
+microcache-halfbitline review
+=============================
+
+1 Findings
+==========
+
+The plan was reviewed before design work, against the specification alone, by
+working concrete cases through it. A second reading of the plan added cases C1
+to C3. Each finding is listed in the following table with the test or run that
+covers it. Severity is that of the failing case had it gone unfixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - A single reference chain with an NMOS and a PMOS diode in series cannot
+       conduct at 1.5 V and ss_cold, so both followers are off and VBL floats.
+     - Separate NMOS and PMOS branches, an nfet_01v8_lvt diode and follower,
+       a bleeder that keeps the NMOS follower on, the PMOS follower as an
+       upper clamp at 1.5 V.
+     - Rows vbl_idle and vbl_restore (macro bench, every corner), function,
+       standby_current
+   * - R2
+     - high
+     - If sae is taken after the wordline cut, wl_timing is an inverting ring
+       and the sense amplifiers fire several times per read.
+     - sae comes from the replica output ahead of the cut and stays high until
+       wl_en falls.
+     - Row sae_pulses (macro bench, every corner), read_current
+   * - R3
+     - high
+     - The kit's sf section is fast NMOS with slow PMOS, so the corner first
+       planned for read stability was the easy one.
+     - Corners sf_hot and fs_cold.
+     - read_snm and write_trip at all five corners
+   * - R4
+     - medium
+     - A 1 um\ :sup:`2` input pair and minimum latch devices spend the whole
+       offset budget.
+     - Input devices of at least 3 um\ :sup:`2`, latch devices of at least
+       0.5 um\ :sup:`2`, target 7 mV.
+     - sa_offset
+   * - R5
+     - medium
+     - The StrongARM resolves in 0.5 to 1.2 ns at ss_cold, not 0.25 ns.
+     - 1.0 ns budgeted for resolution.
+     - access_time, and the resolution time printed by the access bench
+       (row sense_resolution, printed only)
+   * - R6
+     - medium
+     - Back-to-back reads leave each pair 75 to 250 mV below VBL, which pulls
+       a 1 pF rail down by over 100 mV.
+     - VBL held to 30 mV after every restore phase, 4 pF of MOS decoupling on
+       the rail, read switches toward the sense amplifier.
+     - Row vbl_restore, function, read_current
+   * - R7
+     - medium
+     - A reference sized for 2 uA at ss_cold takes up to 31 uA at ff_hot.
+     - 30 uA allocated to vbl_ref, both branches sized at ss_cold and ff_hot.
+     - standby_current
+   * - R8
+     - medium
+     - The first CPU budgets summed to 200 to 400 minutes against a two-core
+       machine and a 120-minute limit.
+     - An explicit maximum step in every transient, 15 CPU minutes for the
+       macro bench, 180 CPU minutes for the whole run.
+     - Section 2 of this document
+   * - R9
+     - none
+     - Kind models judges neither DRC and LVS of the column nor the
+       controller's slack.
+     - A second configuration of kind analog for the drawn column, and a flow
+       script that prints slack.
+     - Not built yet, listed in signoff/pending
+   * - C1
+     - high
+     - A resistor, NMOS diode and resistor branch puts VBL at a fixed fraction
+       of VDD less a diode drop, about 200 mV off at tt and ff_hot, and no row
+       judged VBL.
+     - The diode's source is tied to a VDD/2 divider that carries about 50
+       times the diode current, and the follower runs at the diode's current
+       density.
+     - Rows vbl_idle and vbl_restore, every corner
+   * - C2
+     - medium
+     - A fixed 1.0 ns bridge delay leaves out the controller's clock tree and
+       output buffer, so the access bench reads about 1.2 ns short.
+     - The bridge delay is 2.2 ns, the estimate of a routed controller at the
+       slow corner. The flow must confirm it.
+     - access_time; the flow's bound is listed in signoff/pending
+   * - C3
+     - medium
+     - An address bit later than wl_en opens the previous row in a write.
+     - The address bridges lag wl_en by 0.3 ns in every macro bench, and the
+       replica delay in wl_timing carries a 0.3 ns margin for it. The flow
+       must hold the lag to 0.3 ns.
+     - function at every corner; the flow's bound is listed in
+       signoff/pending

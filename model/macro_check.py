@@ -1,0 +1,150 @@
+# ==============================================================================
+# macro_check.py  figures of the macro-level benches from their waveforms
+# ==============================================================================
+"""Print the figures of a macro-level bench as name = value lines.
+
+    python3 -m model.macro_check BENCH      (in a run folder, or with SIGNOFF_DIR set)
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from model import pattern
+from model.waveform import WaveformError, logic_level, rising_crossings, sample, read_table, crossing, average
+
+NS = 1e-9
+VBL_SETTLE_NS = 0.05      # VBL is read this long before a rising edge
+MAX_STEP_LEVEL = 0.02     # clock amplitude may differ from vdd by this share
+
+
+def supply(table):
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not vdd > 0:
+        raise WaveformError("SIGNOFF_VDD is not set")
+    seen = max(table["v(clk)"])
+    if abs(seen - vdd) > MAX_STEP_LEVEL * vdd:
+        raise WaveformError(f"the clock swings to {seen:.3f} V, not to the supply {vdd:.3f} V")
+    return vdd
+
+
+def word_at(table, at, vdd):
+    """The output word at a time, with None for a bit that is between levels."""
+    bits = [logic_level(sample(table["time"], table[f"v(dout{bit})"], at), vdd) for bit in range(pattern.BITS)]
+    return bits
+
+
+def read_errors(table, cycles, start_ns, vdd):
+    errors = 0
+    for index, cycle in enumerate(cycles):
+        if cycle.write or not cycle.enable:
+            continue
+        at = (pattern.edge(start_ns, index) + pattern.SAMPLE_NS) * NS
+        for bit, level in enumerate(word_at(table, at, vdd)):
+            errors += level != (cycle.data >> bit) & 1
+    return errors
+
+
+def sae_pulses(table, cycles, start_ns, vdd):
+    counts = []
+    for index, cycle in enumerate(cycles):
+        if cycle.write or not cycle.enable:
+            continue
+        begin = pattern.edge(start_ns, index) * NS
+        counts.append(len(rising_crossings(table["time"], table["v(xdut.xcore.sae)"], vdd / 2, begin, begin + pattern.PERIOD_NS * NS)))
+    if not counts:
+        raise WaveformError("the schedule holds no read")
+    return min(counts), max(counts)
+
+
+def vbl_errors(table, cycles, start_ns, vdd):
+    """Worst distance of VBL from vdd/2 when idle before the first cycle, and after each restore phase."""
+    time, vbl = table["time"], table["v(xdut.xcore.vbl)"]
+    idle = abs(sample(time, vbl, (start_ns - VBL_SETTLE_NS) * NS) - vdd / 2)
+    restore = [abs(sample(time, vbl, (pattern.edge(start_ns, index) - VBL_SETTLE_NS) * NS) - vdd / 2) for index in range(1, len(cycles) + 1)]
+    return 1000 * idle, 1000 * max(restore)
+
+
+def macro(table, vdd):
+    cycles, start_ns, _, _ = pattern.BENCHES["macro"]
+    low, high = sae_pulses(table, cycles, start_ns, vdd)
+    idle, restore = vbl_errors(table, cycles, start_ns, vdd)
+    return {"bit_errors": read_errors(table, cycles, start_ns, vdd), "sae_pulses_max": high, "sae_pulses_min": low,
+            "vbl_idle_error_mv": idle, "vbl_restore_error_mv": restore}
+
+
+def access(table, vdd):
+    """Clock edge to the last output bit at vdd/2, over reads that flip every bit of the previous read."""
+    cycles, start_ns, _, _ = pattern.BENCHES["access"]
+    time, worst, resolution, previous = table["time"], 0.0, 0.0, None
+    for index, cycle in enumerate(cycles):
+        if cycle.write:
+            continue
+        begin = pattern.edge(start_ns, index) * NS
+        stop = begin + pattern.PERIOD_NS * NS
+        clock = crossing(time, table["v(clk)"], vdd / 2, begin - 1 * NS, stop, rising=True)
+        fire = crossing(time, table["v(xdut.xcore.sae)"], vdd / 2, begin, stop, rising=True)
+        falls = [crossing(time, table[node], vdd / 2, fire, stop, rising=False)
+                 for node in ("v(xdut.xcore.xcol0.xsense.set_b)", "v(xdut.xcore.xcol0.xsense.rst_b)")]
+        decided = min((fall for fall in falls if fall == fall), default=math.nan)
+        if not decided - fire >= 0:
+            raise WaveformError(f"the sense amplifier of bit 0 did not resolve in the read at {begin / NS:.0f} ns")
+        resolution = max(resolution, decided - fire)
+        if previous is not None:
+            if previous != inverse_word(cycle.data):
+                raise WaveformError("the schedule has a read that does not flip every bit")
+            for bit in range(pattern.BITS):
+                rising = bool((cycle.data >> bit) & 1)
+                landed = crossing(time, table[f"v(dout{bit})"], vdd / 2, clock, stop, rising)
+                if not landed > clock:
+                    raise WaveformError(f"dout{bit} did not switch in the read at {begin / NS:.0f} ns")
+                worst = max(worst, landed - clock)
+        previous = cycle.data
+    return {"access_ns": worst / NS, "sense_resolution_ns": resolution / NS}
+
+
+def inverse_word(value):
+    return pattern.inverse(value)
+
+
+def read_current(table, vdd):
+    """Average supply current of the macro over the back-to-back reads."""
+    cycles, start_ns, _, _ = pattern.BENCHES["read_current"]
+    reads = [index for index, cycle in enumerate(cycles) if not cycle.write]
+    begin, stop = pattern.edge(start_ns, reads[0]) * NS, pattern.edge(start_ns, reads[-1] + 1) * NS
+    total = table["i(vvdda)"] + table["i(vvddp)"]
+    return {"supply_ua": -1e6 * average(table["time"], total, begin, stop)}
+
+
+def standby(table, vdd):
+    """Average array supply current over the last two idle cycles."""
+    cycles, start_ns, _, _ = pattern.BENCHES["standby"]
+    begin, stop = pattern.edge(start_ns, len(cycles) - 2) * NS, pattern.edge(start_ns, len(cycles)) * NS
+    if any(cycle.enable for cycle in cycles[-2:]):
+        raise WaveformError("the standby window holds an access")
+    return {"array_ua": -1e6 * average(table["time"], table["i(vvdda)"], begin, stop)}
+
+
+FIGURES = {"macro": macro, "access": access, "read_current": read_current, "standby": standby}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in FIGURES:
+        print(f"usage: python3 -m model.macro_check {{{'|'.join(FIGURES)}}}", file=sys.stderr)
+        return 2
+    bench = arguments[0]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        table = read_table(folder / f"{bench}.txt")
+        figures = FIGURES[bench](table, supply(table))
+    except WaveformError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,62 @@
+* ==============================================================================
+* column.sp  one bit column, 16 cells with periphery
+* ==============================================================================
+* Typed out by spice/gen_netlists.py; edit the generator, not this file.
+
+.subckt column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre pre_b d we_en we_en_b sae q vbl vdda vddp vss
+
+* precharge and equalizer
+xpre pre pre_b bl blb vbl vdda vss bl_precharge
+
+* array
+xcell0 wl0 bl blb vdda vss sram_cell
+xcell1 wl1 bl blb vdda vss sram_cell
+xcell2 wl2 bl blb vdda vss sram_cell
+xcell3 wl3 bl blb vdda vss sram_cell
+xcell4 wl4 bl blb vdda vss sram_cell
+xcell5 wl5 bl blb vdda vss sram_cell
+xcell6 wl6 bl blb vdda vss sram_cell
+xcell7 wl7 bl blb vdda vss sram_cell
+xcell8 wl8 bl blb vdda vss sram_cell
+xcell9 wl9 bl blb vdda vss sram_cell
+xcell10 wl10 bl blb vdda vss sram_cell
+xcell11 wl11 bl blb vdda vss sram_cell
+xcell12 wl12 bl blb vdda vss sram_cell
+xcell13 wl13 bl blb vdda vss sram_cell
+xcell14 wl14 bl blb vdda vss sram_cell
+xcell15 wl15 bl blb vdda vss sram_cell
+
+* write driver, write and read switches
+xwrite d we_en we_en_b sae bl blb sa_bl sa_blb vddp vss col_write
+
+* sense amplifier
+xsense sa_bl sa_blb sae q vddp vss sense_amp
+
+* bitline wire
+cwire_bl  bl  vss 10.0f
+cwire_blb blb vss 10.0f
+
+* wordline and control segments across the column
+cwire_wl0 wl0 vss 0.8f
+cwire_wl1 wl1 vss 0.8f
+cwire_wl2 wl2 vss 0.8f
+cwire_wl3 wl3 vss 0.8f
+cwire_wl4 wl4 vss 0.8f
+cwire_wl5 wl5 vss 0.8f
+cwire_wl6 wl6 vss 0.8f
+cwire_wl7 wl7 vss 0.8f
+cwire_wl8 wl8 vss 0.8f
+cwire_wl9 wl9 vss 0.8f
+cwire_wl10 wl10 vss 0.8f
+cwire_wl11 wl11 vss 0.8f
+cwire_wl12 wl12 vss 0.8f
+cwire_wl13 wl13 vss 0.8f
+cwire_wl14 wl14 vss 0.8f
+cwire_wl15 wl15 vss 0.8f
+cwire_pre pre vss 1.0f
+cwire_pre_b pre_b vss 1.0f
+cwire_we_en we_en vss 1.0f
+cwire_we_en_b we_en_b vss 1.0f
+cwire_sae sae vss 1.0f
+
+.ends column

@@ -1,0 +1,110 @@
+# ==============================================================================
+# test_macro_check.py  macro waveform measurements on made-up signals
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from model import macro_check, pattern
+from model.waveform import WaveformError, average, crossing, read_table, rising_crossings
+
+VDD = 1.8
+NS = 1e-9
+
+
+def synthetic(cycles, start_ns, flip_bit=None, flip_read=None, sae_extra=0, vbl_offset=0.0):
+    """Ideal macro waveforms for a schedule: reads return the expected word after 5 ns."""
+    stop = pattern.edge(start_ns, len(cycles))
+    time = np.arange(0.0, stop + 0.01, 0.01) * NS
+    table = {"time": time, "v(clk)": VDD * ((time / NS % pattern.PERIOD_NS) < pattern.HIGH_NS),
+             "v(xdut.xcore.vbl)": np.full_like(time, VDD / 2 + vbl_offset), "v(xdut.xcore.sae)": np.zeros_like(time)}
+    words = np.zeros((len(time), pattern.BITS))
+    held, read_index = 0, 0
+    for index, cycle in enumerate(cycles):
+        begin = pattern.edge(start_ns, index)
+        if not cycle.write and cycle.enable:
+            value = cycle.data ^ ((1 << flip_bit) if read_index == flip_read else 0)
+            read_index += 1
+            words[time >= (begin + 5) * NS] = [(value >> bit) & 1 for bit in range(pattern.BITS)]
+            for pulse in range(1 + sae_extra):
+                on = (time >= (begin + 3 + 2 * pulse) * NS) & (time < (begin + 4 + 2 * pulse) * NS)
+                table["v(xdut.xcore.sae)"][on] = VDD
+    for bit in range(pattern.BITS):
+        table[f"v(dout{bit})"] = VDD * words[:, bit]
+    return table
+
+
+@pytest.fixture
+def schedule():
+    cycles, start, _, _ = pattern.BENCHES["macro"]
+    return cycles, start
+
+
+def test_clean_pattern_has_no_errors(schedule, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    table = synthetic(*schedule)
+    figures = macro_check.macro(table, macro_check.supply(table))
+    assert figures["bit_errors"] == 0
+    assert figures["sae_pulses_max"] == 1 and figures["sae_pulses_min"] == 1
+    assert figures["vbl_restore_error_mv"] == pytest.approx(0, abs=1e-9)
+
+
+def test_one_flipped_bit_is_one_error(schedule):
+    table = synthetic(*schedule, flip_bit=7, flip_read=19)
+    assert macro_check.macro(table, VDD)["bit_errors"] == 1
+
+
+def test_double_sae_pulse_is_counted(schedule):
+    table = synthetic(*schedule, sae_extra=1)
+    assert macro_check.macro(table, VDD)["sae_pulses_max"] == 2
+
+
+def test_vbl_error_sign_and_scale(schedule):
+    for offset in (-0.025, 0.04):
+        figures = macro_check.macro(synthetic(*schedule, vbl_offset=offset), VDD)
+        assert figures["vbl_restore_error_mv"] == pytest.approx(1000 * abs(offset))
+        assert figures["vbl_idle_error_mv"] == pytest.approx(1000 * abs(offset))
+
+
+def test_output_between_levels_is_an_error(schedule):
+    table = synthetic(*schedule)
+    table["v(dout3)"] = np.full_like(table["time"], VDD / 2)
+    reads = sum(1 for cycle in schedule[0] if not cycle.write)
+    assert macro_check.macro(table, VDD)["bit_errors"] == reads
+
+
+def test_short_run_fails(schedule):
+    table = synthetic(*schedule)
+    keep = table["time"] < 500 * NS
+    with pytest.raises(WaveformError):
+        macro_check.macro({name: values[keep] for name, values in table.items()}, VDD)
+
+
+def test_clock_off_supply_fails(schedule, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.5")
+    with pytest.raises(WaveformError):
+        macro_check.supply(synthetic(*schedule))
+
+
+def test_crossings_and_average():
+    time = np.linspace(0, 10, 1001)
+    value = np.where((time > 2) & (time < 4), 1.0, 0.0) + np.where(time > 7, 1.0, 0.0)
+    assert rising_crossings(time, value, 0.5, 0, 10) == pytest.approx([2.005, 7.005], abs=0.01)
+    assert crossing(time, value, 0.5, 3, 10, rising=False) == pytest.approx(4.0, abs=0.01)
+    assert np.isnan(crossing(time, value, 0.5, 8, 10, rising=True))
+    assert average(time, 2 * time, 0, 10) == pytest.approx(10.0)
+
+
+def test_table_reader(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("time v(clk)\n0 0\n1e-9 1.8\n2e-9 0\n")
+    assert read_table(good)["v(clk)"][1] == 1.8
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(clk)\n0 0\n1e-9 x\n2e-9 0\n")
+    for path in (garbled, tmp_path / "missing.txt"):
+        with pytest.raises(WaveformError):
+            read_table(path)
+    short = tmp_path / "short.txt"
+    short.write_text("time v(clk)\n0 0 7\n1e-9 1.8 7\n")
+    with pytest.raises(WaveformError):
+        read_table(short)

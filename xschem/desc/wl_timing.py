@@ -1,0 +1,74 @@
+# ==============================================================================
+# wl_timing.py  replica delay, sense chain and wordline cut device table
+# ==============================================================================
+
+TITLE = "wl_timing  predecoder replica, sae chain gated by rd_en, wordline cut in reads"
+
+PORTS = [("wl_en", "in"), ("rd_en", "in"), ("wle", "out"), ("sae", "out"), ("vddp", "inout"), ("vss", "inout")]
+
+N, P, L = 0.42, 0.84, 0.15
+LD = 0.5
+
+DEVICES = [
+    # replica of the address inverter and its two NOR loads
+    ("M1", "nfet_01v8", N, L, 1, "r1", "wl_en", "vss", "vss", "as the address inverter"),
+    ("M2", "pfet_01v8", P, L, 1, "r1", "wl_en", "vddp", "vddp", "as the address inverter"),
+    ("M3", "nfet_01v8", 0.84, L, 1, "vss", "r1", "vss", "vss", "second NOR input load"),
+    ("M4", "pfet_01v8", 1.68, L, 1, "vddp", "r1", "vddp", "vddp", "second NOR input load"),
+
+    # replica NOR2, pull-up stack of two like the predecoder
+    ("M5", "pfet_01v8", 1.68, L, 1, "r2_s", "vss", "vddp", "vddp", "held on, stack as in the predecoder"),
+    ("M6", "pfet_01v8", 1.68, L, 1, "r2", "r1", "r2_s", "vddp", "as the predecoder pull-up"),
+    ("M7", "nfet_01v8", 0.84, L, 1, "r2", "r1", "vss", "vss", "as the predecoder pull-down"),
+    ("M8", "nfet_01v8", 0.84, L, 1, "r2", "vss", "vss", "vss", "held off, junction as in the predecoder"),
+
+    # predecoded line load, four NAND3 inputs and the row wire
+    ("M9", "nfet_01v8", 8.0, L, 2, "vss", "r2", "vss", "vss", "four NAND3 gates and 8 fF of wire"),
+    ("M10", "pfet_01v8", 3.36, L, 1, "vddp", "r2", "vddp", "vddp", "four NAND3 pull-up gates"),
+
+    # address lag margin, 0.3 ns at ss_cold
+    ("M11", "nfet_01v8", N, LD, 1, "g1", "r2", "vss", "vss", "long channel delay"),
+    ("M12", "pfet_01v8", P, LD, 1, "g1", "r2", "vddp", "vddp", "long channel delay"),
+    ("M13", "nfet_01v8", N, L, 1, "rep", "g1", "vss", "vss", "unit inverter"),
+    ("M14", "pfet_01v8", P, L, 1, "rep", "g1", "vddp", "vddp", "unit inverter"),
+
+    # replica row, NAND3 and wordline inverter into a dummy wordline
+    ("M15", "nfet_01v8", 1.26, L, 1, "rs_b", "rep", "rn1", "vss", "as the row NAND3"),
+    ("M16", "nfet_01v8", 1.26, L, 1, "rn1", "vddp", "rn2", "vss", "held on, stack as in the row"),
+    ("M17", "nfet_01v8", 1.26, L, 1, "rn2", "vddp", "vss", "vss", "held on, stack as in the row"),
+    ("M18", "pfet_01v8", 2.52, L, 1, "rs_b", "rep", "vddp", "vddp", "as three row pull-ups"),
+    ("M19", "pfet_01v8", 3.0, L, 2, "rwl", "rs_b", "vddp", "vddp", "as the wordline inverter"),
+    ("M20", "nfet_01v8", 1.2, L, 1, "rwl", "rs_b", "vss", "vss", "as the wordline inverter"),
+    ("M21", "nfet_01v8", 16.0, 0.4, 4, "vss", "rwl", "vss", "vss", "32 access gates"),
+    ("M22", "nfet_01v8", 8.0, L, 2, "vss", "rwl", "vss", "vss", "13 fF of wordline wire"),
+
+    # bitline signal time, two stages after the replica wordline
+    ("M23", "nfet_01v8", N, L, 1, "c1", "rwl", "vss", "vss", "unit inverter"),
+    ("M24", "pfet_01v8", P, L, 1, "c1", "rwl", "vddp", "vddp", "unit inverter"),
+    ("M25", "nfet_01v8", N, L, 1, "c6", "c1", "vss", "vss", "unit inverter"),
+    ("M26", "pfet_01v8", P, L, 1, "c6", "c1", "vddp", "vddp", "unit inverter"),
+
+    # read gate, sae_b = NAND(c6, rd_en)
+    ("M27", "nfet_01v8", 0.84, L, 1, "sae_b", "c6", "sg", "vss", "2x for the stack"),
+    ("M28", "nfet_01v8", 0.84, L, 1, "sg", "rd_en", "vss", "vss", "2x for the stack"),
+    ("M29", "pfet_01v8", P, L, 1, "sae_b", "c6", "vddp", "vddp", "unit pull-up"),
+    ("M30", "pfet_01v8", P, L, 1, "sae_b", "rd_en", "vddp", "vddp", "unit pull-up"),
+
+    # sae buffer, 16 sense amplifiers and read switches
+    ("M31", "nfet_01v8", 0.84, L, 1, "sae_i", "sae_b", "vss", "vss", "taper 1"),
+    ("M32", "pfet_01v8", 1.68, L, 1, "sae_i", "sae_b", "vddp", "vddp", "taper 1"),
+    ("M33", "nfet_01v8", 2.5, L, 1, "sae_1", "sae_i", "vss", "vss", "taper 2"),
+    ("M34", "pfet_01v8", 5.0, L, 2, "sae_1", "sae_i", "vddp", "vddp", "taper 2"),
+    ("M35", "nfet_01v8", 8.0, L, 4, "sae", "sae_1", "vss", "vss", "about 200 fF of sae line"),
+    ("M36", "pfet_01v8", 16.0, L, 8, "sae", "sae_1", "vddp", "vddp", "about 200 fF of sae line"),
+
+    # wordline cut in reads, wle = rep and not sae
+    ("M37", "nfet_01v8", 0.84, L, 1, "wle_b", "rep", "wg", "vss", "2x for the stack"),
+    ("M38", "nfet_01v8", 0.84, L, 1, "wg", "sae_b", "vss", "vss", "2x for the stack"),
+    ("M39", "pfet_01v8", P, L, 1, "wle_b", "rep", "vddp", "vddp", "unit pull-up"),
+    ("M40", "pfet_01v8", P, L, 1, "wle_b", "sae_b", "vddp", "vddp", "unit pull-up"),
+
+    # wle driver, 16 NAND3 inputs
+    ("M41", "nfet_01v8", 2.0, L, 1, "wle", "wle_b", "vss", "vss", "about 50 fF of wle line"),
+    ("M42", "pfet_01v8", 4.0, L, 2, "wle", "wle_b", "vddp", "vddp", "about 50 fF of wle line"),
+]
