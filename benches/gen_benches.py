@@ -87,7 +87,7 @@ def main():
     supplies = ["i(vvdda)", "i(vvddp)"]
     sense = ["v(xdut.xcore.xcol0.xsense.set_b)", "v(xdut.xcore.xcol0.xsense.rst_b)"]
     decks = {
-        "macro": deck("power-up, checkerboard and inverse at 50 MHz", "macro", 100, clock + core + douts),
+        "macro": deck("power-up, checkerboard and inverse at 50 MHz", "macro", 150, clock + core + douts),
         "access": deck("clock to output over reads that flip every bit", "access", 20, clock + core + sense + douts),
         "read_current": deck("supply current in back-to-back reads", "read_current", 50, clock + supplies),
         "standby": deck("array supply current when idle", "standby", 100, clock + ["i(vvdda)"]),

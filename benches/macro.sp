@@ -238,7 +238,7 @@ xload15 dout15 0 0 vload vload load15 sky130_fd_sc_hd__inv_1
 
 .control
 save v(clk) v(xdut.xcore.vbl) v(xdut.xcore.sae) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-tran 1n 1000.0n 0 100p
+tran 1n 1000.0n 0 150p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -49,6 +49,17 @@ below with its cause and its fix. Figures come from schematic simulations.
    changed, and steps close to the trip point left q part-way between rails.
    The decision now passes through a set variable and is taken at half the
    supply.
+6. The offset read 28.7 mV sigma at ss_cold. At half supply and -40 C the
+   pfet read switch is off and the 2/0.15 lvt switch sits near threshold, so
+   the mismatch of its resistance turned the kickback into offset. The nfet
+   switch was widened to 16/0.15 in four fingers.
+7. The NAND SR latch loaded set_b and rst_b according to its own state, which
+   gave about 7 mV of hysteresis at tt. It was replaced by matched inverters
+   and a kept output pair.
+8. At ss_cold the latch pair is in weak inversion, so a residue under 1 mV
+   takes more than 1.5 ns to resolve, and the offset bench read q too early.
+   The bench now reads q 2.4 ns after sae, and times the q delay only after
+   q has started from a rail.
 
 3 Bitline reference
 ===================
@@ -85,7 +96,43 @@ below with its cause and its fix. Figures come from schematic simulations.
    at once, and their XOR could pulse wl_en and pre_b. The phase outputs are
    gated with rst_n.
 
-5 Macro benches
+5 Core timing and bitline restore
+=================================
+
+1. At tt the first access bench showed VBL falling by 150 mV after each
+   write. Precharge turned on while the write drivers were still on, and the
+   drivers pulled the rail through the precharge switches. Precharge is now a
+   kit NOR of pre_b, the buffered we_en, wle and sae, so it waits for the
+   drivers, the row and the sense amplifier to turn off.
+2. The sense chain of six long-channel stages fired sae 1.3 ns after the
+   wordline, when the cell had discharged its bitline to 0.5 V and the
+   StrongARM common mode had fallen to 0.3 V. Resolution took 4.7 ns. The
+   chain now follows a replica of the row driver and its wordline load, with
+   two stages after it.
+3. The StrongARM input pair, 3 um2 a side, draws a channel charge close to a
+   bitline's own 25 fF when sae rises, and the cell keeps discharging its
+   bitline until the row closes. At ss_cold each read left the rail about
+   10 mV lower, VBL settled 80 mV below half supply, and every read after the
+   first returned the previous word. Larger decoupling (12 pF) and a stronger
+   follower did not close the gap. The column now restores the pair and the
+   sense nodes to full rail from q late in every read, as a DRAM sense
+   amplifier does, so that equalization returns VDD/2 and the rail supplies
+   no read residue.
+4. With the restore in place, VBL rose by about 20 mV with every read and
+   ended 318 mV high at tt after sixteen reads. The restore drivers clear up
+   to 0.5 ns after sae falls, and precharge began while they still drove the
+   pair, so the high side pushed charge into the rail through the precharge
+   pfets. sae now reaches the precharge NOR through a kit delay cell.
+5. At ss_cold the precharge switches of 0.6/0.15 took about 20 ns to return a
+   50 mV residue, because the pfets are off at half supply and the lvt nfets
+   are near threshold with their sources at 0.75 V. The equalizer was widened
+   to 4 um and the lvt precharge switches to 2 um.
+6. The 16 um read switches toggled twice in every read, which cost about
+   70 uA of the read current budget, and their late opening no longer served
+   a purpose once the restore drove both sides. They now open only in writes,
+   which also keeps the full-rail write swing off the sense nodes.
+
+6 Macro benches
 ===============
 
 1. The first macro stimulus held ce high while reset was released, so an

@@ -27,7 +27,7 @@ xcell14 wl14 bl blb vdda vss sram_cell
 xcell15 wl15 bl blb vdda vss sram_cell
 
 * write driver, write and read switches
-xwrite d we_en we_en_b sae bl blb sa_bl sa_blb vddp vss col_write
+xwrite d we_en we_en_b sae q bl blb sa_bl sa_blb vddp vss col_write
 
 * sense amplifier
 xsense sa_bl sa_blb sae q vddp vss sense_amp
