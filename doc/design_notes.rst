@@ -129,8 +129,19 @@ below with its cause and its fix. Figures come from schematic simulations.
    to 4 um and the lvt precharge switches to 2 um.
 6. The 16 um read switches toggled twice in every read, which cost about
    70 uA of the read current budget, and their late opening no longer served
-   a purpose once the restore drove both sides. They now open only in writes,
-   which also keeps the full-rail write swing off the sense nodes.
+   a purpose once the restore drove both sides. They were first made to open
+   only in writes.
+7. VBL still settles 31 to 82 mV above half supply after sixteen accesses,
+   rising with writes and reads alike. Each switch edge leaves its channel
+   charge on the pair, and the pair hands it to the rail at the next
+   precharge. A variant without read switches, with matched restore switches
+   and twice the bleeder current, kept VBL within 12 mV through writes at
+   tt, but reads still pumped it 77 mV high, and at fs_cold the first read
+   after a run of writes failed with VBL 36 mV low. The nonlinear gate
+   capacitance of the StrongARM inputs on the bitlines moves the equalized
+   level, and a read restore that starts before a slow decision drives the
+   old q back into the pair. The variant was not kept, and the row stays
+   open.
 
 6 Macro benches
 ===============

@@ -27,9 +27,10 @@ covers it. Severity is that of the failing case had it gone unfixed.
      - high
      - A single reference chain with an NMOS and a PMOS diode in series cannot
        conduct at 1.5 V and ss_cold, so both followers are off and VBL floats.
-     - Separate NMOS and PMOS branches, an nfet_01v8_lvt diode and follower,
-       a bleeder that keeps the NMOS follower on, the PMOS follower as an
-       upper clamp at 1.5 V.
+     - Separate NMOS and PMOS branches. The NMOS branch is a chain of two
+       nfet_01v8_lvt diodes between equal resistors, whose middle node sits
+       at VDD/2 by symmetry. A diode bleeder keeps the NMOS follower on, and
+       the PMOS follower, on a divider of its own, clamps from above.
      - Rows vbl_idle and vbl_restore (macro bench, every corner), function,
        standby_current
    * - R2
@@ -62,13 +63,15 @@ covers it. Severity is that of the failing case had it gone unfixed.
      - medium
      - Back-to-back reads leave each pair 75 to 250 mV below VBL, which pulls
        a 1 pF rail down by over 100 mV.
-     - VBL held to 30 mV after every restore phase, 4 pF of MOS decoupling on
-       the rail, read switches toward the sense amplifier.
+     - Late in every read the column drives the pair back to full rail from
+       the sense amplifier's output, so equalization returns VDD/2 and the
+       rail supplies no read residue. 12 pF of MOS decoupling on the rail.
      - Row vbl_restore, function, read_current
    * - R7
      - medium
      - A reference sized for 2 uA at ss_cold takes up to 31 uA at ff_hot.
-     - 30 uA allocated to vbl_ref, both branches sized at ss_cold and ff_hot.
+     - 30 uA allocated to vbl_ref, both branches sized at ss_cold and ff_hot
+       together.
      - standby_current
    * - R8
      - medium
@@ -89,9 +92,11 @@ covers it. Severity is that of the failing case had it gone unfixed.
      - A resistor, NMOS diode and resistor branch puts VBL at a fixed fraction
        of VDD less a diode drop, about 200 mV off at tt and ff_hot, and no row
        judged VBL.
-     - The diode's source is tied to a VDD/2 divider that carries about 50
-       times the diode current, and the follower runs at the diode's current
-       density.
+     - A divider at the diode's source was tried first and settled too slowly
+       after power-up. The diode now sits in a symmetric chain of two NMOS
+       diodes, each in a p-well of its own, so that the middle node is at
+       VDD/2 at every corner, and the follower and the bleeder run at the
+       chain's current density.
      - Rows vbl_idle and vbl_restore, every corner
    * - C2
      - medium

@@ -28,7 +28,7 @@ The macro contains the blocks shown in the following figure.
  | row_decoder |-------------->| column  x16                                |
  | 4 to 16     |               |   bl_precharge  equalizer, precharge to VBL|
  +-------------+               |   sram_cell     x16                        |
-      ^ wle                    |   col_write     write and read switches    |
+      ^ wle                    |   col_write     write, read restore, switches|
  +-------------+   sae         |   sense_amp     StrongARM, latch, buffer   |--> dout[15:0]
  | wl_timing   |-------------->|                                            |
  +-------------+               +--------------------------------------------+
@@ -60,25 +60,28 @@ spelled bit by bit, most significant bit first (addr3 to addr0).
 | vddp | supply | periphery |
 | vss | supply | ground |
 
-The block ports are those of the plan, with one change. col_write takes the
-sense amplifier's output q as an input after sae, because it drives the pair
-and the sense nodes back to full rail from q late in every read. Equalization
-then returns the pair to exactly VDD/2, so the reference supplies no read
-residue. Inside sram_core the precharge enable is a kit NOR4 of pre_b, the
-buffered we_en, wle and sae, so that precharge never overlaps a driven
-bitline, an open row or a read restore.
+The block ports are those of the plan, with one change. col_write also
+takes the sense amplifier's output q, because late in every read it drives
+the pair, and through the read switches the sense amplifier inputs, back to
+full rail from q. Equalization then returns the pair to half the supply, so
+the reference supplies no read residue. The read switches open only in
+writes. Inside sram_core the precharge enable is a kit NOR4 of pre_b, the
+buffered we_en, wle and a delayed sae, so that precharge never overlaps a
+driven bitline, an open row or a read restore.
 
 ## 4 Getting started
 
-Two commands set up and run the design. The first runs the macro bench at
-the typical corner, the second runs the tests.
+Two commands set up and run the design. The first builds everything and runs
+the macro bench at the typical corner. The second is the test command, which
+continuous integration runs too: it builds everything from source, runs the
+pytest tests, runs `signoff run` on each configuration in signoff/, and
+prints signoff/pending.
 
     make bench BENCH=macro CORNER=tt
-    make test
+    make check
 
-The continuous integration runs `make check`, which builds everything from
-source, runs the tests, then `signoff run` on each configuration in signoff/,
-and prints signoff/pending.
+A whole `make check` took about 23 minutes on eight cores and about 145 CPU
+minutes in all.
 
 ## 5 Tools
 
