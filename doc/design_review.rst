@@ -113,3 +113,71 @@ covers it. Severity is that of the failing case had it gone unfixed.
        must hold the lag to 0.3 ns.
      - function at every corner; the flow's bound is listed in
        signoff/pending
+
+2 Simulation time
+=================
+
+The CPU time of each bench was taken from one whole run of `make check` on a
+clean clone, in which up to eight single-threaded runs shared eight cores.
+For the ngspice decks with `rusage` the figure is ngspice's own elapsed time
+of each run. For the snm and sa_offset samples it is the time between a run
+folder's deck and log, so it includes waiting for a core and bounds the CPU
+time from above. The following table lists them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Longest run
+     - Total
+     - Budget
+   * - macro
+     - 6
+     - 729 s (ss_cold)
+     - 69.0 min
+     - 15 CPU min a run, met
+   * - access
+     - 5
+     - 329 s (ss_cold)
+     - 25.5 min
+     - 5 CPU min a read, missed by 29 s
+   * - read_current
+     - 1
+     - 202 s
+     - 3.4 min
+     -
+   * - standby
+     - 1
+     - 71 s
+     - 1.2 min
+     -
+   * - snm
+     - 500
+     - 1.3 s
+     - 7.0 min
+     - 2 s a sample, met
+   * - sa_offset
+     - 200
+     - 6.5 s
+     - 12.6 min
+     - 4 s a sample; one ss_cold sample run alone took 3.8 s
+   * - ctrl_sim
+     - 1
+     - about 1 s
+     - under 0.1 min
+     -
+
+The whole run took 17 min 53 s of wall time and 116.8 CPU minutes of user
+time by the shell's `time`, against 180 CPU minutes (R8). The planted logic
+fault reruns only the controller bench and adds about 2 s.
+
+3 Runs not made
+===============
+
+The crossings of the specification's ranges (slow and cold, fast and hot at
+low supply, passives against transistors) have not been run for each block,
+and are listed in signoff/pending. Outside sign-off, 40 mismatch samples of the
+cell at sf, -40 C and 1.5 V gave a lowest read SNM of 127 mV. The access bench
+has not been compared with a run at a 10 ps maximum step, so its 20 ps step is
+not yet shown to be within 2 % of one.
