@@ -129,8 +129,8 @@ below with its cause and its fix. Figures come from schematic simulations.
    to 4 um and the lvt precharge switches to 2 um.
 6. The 16 um read switches toggled twice in every read, which cost about
    70 uA of the read current budget, and their late opening no longer served
-   a purpose once the restore drove both sides. They were first made to open
-   only in writes.
+   a purpose once the restore drove both sides. They now open only in
+   writes, which also keeps the full-rail write swing off the sense nodes.
 7. VBL still settles 31 to 82 mV above half supply after sixteen accesses,
    rising with writes and reads alike. Each switch edge leaves its channel
    charge on the pair, and the pair hands it to the rail at the next

@@ -179,5 +179,8 @@ The crossings of the specification's ranges (slow and cold, fast and hot at
 low supply, passives against transistors) have not been run for each block,
 and are listed in signoff/pending. Outside sign-off, 40 mismatch samples of the
 cell at sf, -40 C and 1.5 V gave a lowest read SNM of 127 mV. The access bench
-has not been compared with a run at a 10 ps maximum step, so its 20 ps step is
-not yet shown to be within 2 % of one.
+has not been compared with a run at a 10 ps maximum step. One such run at tt
+and 1.5 V, outside sign-off, stopped at 50 ns with ngspice's "timestep too
+small" at the drain of a vbl_ref decoupling device, so the 20 ps step of the
+access bench and the 150 ps step of the macro bench are not yet shown to be
+within 2 % of a 10 ps run.
