@@ -39,7 +39,7 @@ def pwl(name, levels, start_ns):
     return source + [f"r{name} {name}_src {name} {SOURCE_OHM}", f"c{name} {name} 0 {PIN_FF}f"]
 
 
-def deck(title, name, max_step_ps, saves, extra=()):
+def deck(title, name, max_step_ps, saves):
     cycles, start_ns, ramp_ns, reset_ns = pattern.BENCHES[name]
     stop_ns = pattern.edge(start_ns, len(cycles))
     lines = [f"* {name}  {title}"] + banner(f"{name}.sp", title)
@@ -73,7 +73,6 @@ def deck(title, name, max_step_ps, saves, extra=()):
     lines += ["* output loads, one kit inverter each on a supply of their own"]
     lines += ["vload vload 0 {vdd}"]
     lines += [f"xload{bit} dout{bit} 0 0 vload vload load{bit} sky130_fd_sc_hd__inv_1" for bit in range(pattern.BITS)] + [""]
-    lines += list(extra)
 
     lines += [".control", f"save {' '.join(saves)}", f"tran 1n {stop_ns}n 0 {max_step_ps}p", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=7", f"wrdata {name}.txt {' '.join(saves)}", "rusage all", ".endc", "", ".end"]

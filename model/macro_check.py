@@ -16,7 +16,7 @@ from model.waveform import WaveformError, logic_level, rising_crossings, sample,
 
 NS = 1e-9
 VBL_SETTLE_NS = 0.05      # VBL is read this long before a rising edge
-MAX_STEP_LEVEL = 0.02     # clock amplitude may differ from vdd by this share
+CLOCK_TOLERANCE = 0.02    # clock amplitude may differ from vdd by this share
 
 
 def supply(table):
@@ -24,7 +24,7 @@ def supply(table):
     if not vdd > 0:
         raise WaveformError("SIGNOFF_VDD is not set")
     seen = max(table["v(clk)"])
-    if abs(seen - vdd) > MAX_STEP_LEVEL * vdd:
+    if abs(seen - vdd) > CLOCK_TOLERANCE * vdd:
         raise WaveformError(f"the clock swings to {seen:.3f} V, not to the supply {vdd:.3f} V")
     return vdd
 
@@ -92,7 +92,7 @@ def access(table, vdd):
             raise WaveformError(f"the sense amplifier of bit 0 did not resolve in the read at {begin / NS:.0f} ns")
         resolution = max(resolution, decided - fire)
         if previous is not None:
-            if previous != inverse_word(cycle.data):
+            if previous != pattern.inverse(cycle.data):
                 raise WaveformError("the schedule has a read that does not flip every bit")
             for bit in range(pattern.BITS):
                 rising = bool((cycle.data >> bit) & 1)
@@ -102,10 +102,6 @@ def access(table, vdd):
                 worst = max(worst, landed - clock)
         previous = cycle.data
     return {"access_ns": worst / NS, "sense_resolution_ns": resolution / NS}
-
-
-def inverse_word(value):
-    return pattern.inverse(value)
 
 
 def read_current(table, vdd):

@@ -40,7 +40,8 @@ The macro contains the blocks shown in the following figure.
 
 ## 2 Results
 
-The figures below come from one whole run of `make check` (`signoff run
+The figures below come from the whole run of `make check` on a clean clone of
+this revision on 2026-12-25 (`signoff run
 signoff/microcache.toml`, fixed seeds), on schematic netlists throughout,
 because the column is not drawn yet. No figure comes from an extracted layout
 or from the model. Each row is the worst over the corners that the row names,
