@@ -11,18 +11,18 @@ DEVICES = [
     # name    model            w     l     nf  d      g        s      b       reason
     # At ss_cold the pfets are off at half supply and the lvt nfets, with their
     # sources at 0.75 V, are near threshold, so the switches here are wide.
-    ("MEQN", "nfet_01v8_lvt", 4.00, 0.15, 2, "bl",  "pre",   "blb", "vss",  "equalizer, 0.3 ns at ss_cold"),
+    ("MEQN", "nfet_01v8_lvt", 4.00, 0.15, 2, "bl",  "pre",   "blb", "vss",  "equalizer, settles the pair first"),
     ("MEQP", "pfet_01v8",     2.00, 0.15, 1, "bl",  "pre_b", "blb", "vdda", "equalizer, helps near a full rail"),
 
     # The pair must be equal before it meets the rail. A full-rail pair drives
     # the two sides' switches unequally and would move VBL after every access.
-    ("MDN1", "nfet_01v8",     0.42, 0.50, 1, "pd_b", "pre",   "vss", "vss",  "long L, 0.4 ns after the equalizer"),
+    ("MDN1", "nfet_01v8",     0.42, 0.50, 1, "pd_b", "pre",   "vss", "vss",  "long L, switches follow the equalizer"),
     ("MDP1", "pfet_01v8",     0.84, 0.50, 1, "pd_b", "pre",   "vdda", "vdda", "long L adds delay"),
     ("MDN2", "nfet_01v8",     0.84, 0.15, 1, "pd",   "pd_b",  "vss", "vss",  "drives two switch gates"),
     ("MDP2", "pfet_01v8",     1.68, 0.15, 1, "pd",   "pd_b",  "vdda", "vdda", "drives two switch gates"),
 
-    ("MPN1", "nfet_01v8_lvt", 2.00, 0.15, 1, "bl",  "pd",    "vbl", "vss",  "returns a 50 mV residue in 4 ns"),
+    ("MPN1", "nfet_01v8_lvt", 2.00, 0.15, 1, "bl",  "pd",    "vbl", "vss",  "wide, near threshold at ss_cold"),
     ("MPP1", "pfet_01v8",     0.50, 0.15, 1, "bl",  "pd_b",  "vbl", "vdda", "helps at 1.95 V"),
-    ("MPN2", "nfet_01v8_lvt", 2.00, 0.15, 1, "blb", "pd",    "vbl", "vss",  "returns a 50 mV residue in 4 ns"),
+    ("MPN2", "nfet_01v8_lvt", 2.00, 0.15, 1, "blb", "pd",    "vbl", "vss",  "wide, near threshold at ss_cold"),
     ("MPP2", "pfet_01v8",     0.50, 0.15, 1, "blb", "pd_b",  "vbl", "vdda", "helps at 1.95 V"),
 ]

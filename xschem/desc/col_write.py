@@ -48,7 +48,7 @@ DEVICES = [
     # cannot glitch when the next read starts.
     ("MTI1", "nfet_01v8",     0.42, 0.15, 1, "sae_n",  "sae",     "vss",    "vss",  "unit inverter"),
     ("MTI2", "pfet_01v8",     0.84, 0.15, 1, "sae_n",  "sae",     "vddp",   "vddp", "unit inverter"),
-    ("MTN1", "nfet_01v8",     0.42, 0.70, 1, "rt_1",   "sae_4",   "rt_1n",  "vss",  "long L, restore 2 to 4 ns after sae"),
+    ("MTN1", "nfet_01v8",     0.42, 0.70, 1, "rt_1",   "sae_4",   "rt_1n",  "vss",  "long L, 3.7 ns after sae at ss_cold"),
     ("MTN2", "nfet_01v8",     0.84, 0.15, 1, "rt_1n",  "sae",     "vss",    "vss",  "stack"),
     ("MTP1", "pfet_01v8",     0.84, 0.70, 1, "rt_1",   "sae_4",   "vddp",   "vddp", "long L adds delay"),
     ("MTP2", "pfet_01v8",     0.84, 0.15, 1, "rt_1",   "sae",     "vddp",   "vddp", "fast clear"),

@@ -18,6 +18,6 @@ DEVICES = [
     ("M6", "pfet_01v8", 0.84, L, 1, "sel_b", "pa", "vddp", "vddp", "unit pull-up"),
 
     # wordline inverter
-    ("M7", "pfet_01v8", 3.0, L, 2, "wl", "sel_b", "vddp", "vddp", "40 fF wordline in 150 ps at ss_cold"),
+    ("M7", "pfet_01v8", 3.0, L, 2, "wl", "sel_b", "vddp", "vddp", "drives a 40 fF wordline"),
     ("M8", "nfet_01v8", 1.2, L, 1, "wl", "sel_b", "vss", "vss", "wordline off fast"),
 ]

@@ -26,7 +26,7 @@ DEVICES = [
     ("M9", "nfet_01v8", 8.0, L, 2, "vss", "r2", "vss", "vss", "four NAND3 gates and 8 fF of wire"),
     ("M10", "pfet_01v8", 3.36, L, 1, "vddp", "r2", "vddp", "vddp", "four NAND3 pull-up gates"),
 
-    # address lag margin, 0.3 ns at ss_cold
+    # address lag margin, two stages
     ("M11", "nfet_01v8", N, LD, 1, "g1", "r2", "vss", "vss", "long channel delay"),
     ("M12", "pfet_01v8", P, LD, 1, "g1", "r2", "vddp", "vddp", "long channel delay"),
     ("M13", "nfet_01v8", N, L, 1, "rep", "g1", "vss", "vss", "unit inverter"),
