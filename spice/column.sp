@@ -3,7 +3,7 @@
 * ==============================================================================
 * Typed out by spice/gen_netlists.py; edit the generator, not this file.
 
-.subckt column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre pre_b d we_en we_en_b sae q vbl vdda vddp vss
+.subckt column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre pre_b d we_en we_en_b sae rs rs_b q vbl vdda vddp vss
 
 * precharge and equalizer
 xpre pre pre_b bl blb vbl vdda vss bl_precharge
@@ -26,11 +26,11 @@ xcell13 wl13 bl blb vdda vss sram_cell
 xcell14 wl14 bl blb vdda vss sram_cell
 xcell15 wl15 bl blb vdda vss sram_cell
 
-* write driver, write and read switches
-xwrite d we_en we_en_b sae q bl blb sa_bl sa_blb vddp vss col_write
+* write driver, read switches and restore
+xwrite d we_en we_en_b pre pre_b rs rs_b set_b rst_b bl blb sa_bl sa_blb vbl vddp vss col_write
 
 * sense amplifier
-xsense sa_bl sa_blb sae q vddp vss sense_amp
+xsense sa_bl sa_blb sae q set_b rst_b vddp vss sense_amp
 
 * bitline wire
 cwire_bl  bl  vss 10.0f
@@ -58,5 +58,7 @@ cwire_pre_b pre_b vss 1.0f
 cwire_we_en we_en vss 1.0f
 cwire_we_en_b we_en_b vss 1.0f
 cwire_sae sae vss 1.0f
+cwire_rs rs vss 1.0f
+cwire_rs_b rs_b vss 1.0f
 
 .ends column

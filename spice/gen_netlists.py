@@ -33,15 +33,15 @@ def bus(stem, count):
 def column():
     wordlines = bus("wl", ROWS)
     lines = banner("column.sp", "one bit column, 16 cells with periphery")
-    lines += [f".subckt column {' '.join(wordlines)} pre pre_b d we_en we_en_b sae q vbl vdda vddp vss", ""]
+    lines += [f".subckt column {' '.join(wordlines)} pre pre_b d we_en we_en_b sae rs rs_b q vbl vdda vddp vss", ""]
     lines += ["* precharge and equalizer", "xpre pre pre_b bl blb vbl vdda vss bl_precharge", ""]
     lines += ["* array"] + [f"xcell{row} wl{row} bl blb vdda vss sram_cell" for row in range(ROWS)] + [""]
-    lines += ["* write driver, write and read switches", "xwrite d we_en we_en_b sae q bl blb sa_bl sa_blb vddp vss col_write", ""]
-    lines += ["* sense amplifier", "xsense sa_bl sa_blb sae q vddp vss sense_amp", ""]
+    lines += ["* write driver, read switches and restore", "xwrite d we_en we_en_b pre pre_b rs rs_b set_b rst_b bl blb sa_bl sa_blb vbl vddp vss col_write", ""]
+    lines += ["* sense amplifier", "xsense sa_bl sa_blb sae q set_b rst_b vddp vss sense_amp", ""]
     lines += ["* bitline wire", f"cwire_bl  bl  vss {BITLINE_FF}f", f"cwire_blb blb vss {BITLINE_FF}f", ""]
     lines += ["* wordline and control segments across the column"]
     lines += [f"cwire_wl{row} wl{row} vss {WORDLINE_SEGMENT_FF}f" for row in range(ROWS)]
-    lines += [f"cwire_{net} {net} vss {CONTROL_SEGMENT_FF}f" for net in ("pre", "pre_b", "we_en", "we_en_b", "sae")]
+    lines += [f"cwire_{net} {net} vss {CONTROL_SEGMENT_FF}f" for net in ("pre", "pre_b", "we_en", "we_en_b", "sae", "rs", "rs_b")]
     return lines + ["", ".ends column"]
 
 
@@ -75,11 +75,11 @@ def sram_core():
     lines += [f"xnor_pre pre_b we_en_line wle sae_late vss vss vddp vddp pre_n {KIT}nor4_2"]
     lines += [kit("buf_pre", "buf_8", "pre_n", "pre_line"), kit("inv_pre_b", "inv_8", "pre_n", "pre_b_line")]
     lines += [kit("buf_wl_en", "buf_2", "wl_en", "wl_en_i"), kit("buf_rd_en", "buf_2", "rd_en", "rd_en_i"), ""]
-    lines += ["* timing, decoder and reference", "xtiming wl_en_i rd_en_i wle sae vddp vss wl_timing"]
+    lines += ["* timing, decoder and reference", "xtiming wl_en_i rd_en_i wle sae rs rs_b vddp vss wl_timing"]
     lines += [f"xrows {' '.join(f'ai{bit}' for bit in reversed(range(4)))} wle {' '.join(wordlines)} vddp vss row_decoder"]
     lines += ["xref vbl vdda vss vbl_ref", ""]
     lines += ["* columns, one per bit"]
-    lines += [f"xcol{bit} {' '.join(wordlines)} pre_line pre_b_line di{bit} we_en_line we_en_b_line sae q{bit} vbl vdda vddp vss column" for bit in range(BITS)]
+    lines += [f"xcol{bit} {' '.join(wordlines)} pre_line pre_b_line di{bit} we_en_line we_en_b_line sae rs rs_b q{bit} vbl vdda vddp vss column" for bit in range(BITS)]
     return lines + ["", ".ends sram_core"]
 
 

@@ -5,7 +5,7 @@
 TITLE = "sense_amp  StrongARM latch, matched inverters, kept output"
 
 PORTS = [("sa_bl", "in"), ("sa_blb", "in"), ("sae", "in"), ("q", "out"),
-         ("vddp", "inout"), ("vss", "inout")]
+         ("set_b", "out"), ("rst_b", "out"), ("vddp", "inout"), ("vss", "inout")]
 
 # set_b and rst_b drive equal inverters and equal pfet drivers only. A NAND SR
 # latch on these nodes loaded them by the state of its own stacks, which gave

@@ -2,9 +2,10 @@
 # wl_timing.py  replica delay, sense chain and wordline cut device table
 # ==============================================================================
 
-TITLE = "wl_timing  predecoder replica, sae chain gated by rd_en, wordline cut in reads"
+TITLE = "wl_timing  predecoder replica, sae chain, wordline cut, restore pulse"
 
-PORTS = [("wl_en", "in"), ("rd_en", "in"), ("wle", "out"), ("sae", "out"), ("vddp", "inout"), ("vss", "inout")]
+PORTS = [("wl_en", "in"), ("rd_en", "in"), ("wle", "out"), ("sae", "out"), ("rs", "out"), ("rs_b", "out"),
+         ("vddp", "inout"), ("vss", "inout")]
 
 N, P, L = 0.42, 0.84, 0.15
 LD = 0.5
@@ -33,12 +34,12 @@ DEVICES = [
     ("M14", "pfet_01v8", P, L, 1, "rep", "g1", "vddp", "vddp", "unit inverter"),
 
     # replica row, NAND3 and wordline inverter into a dummy wordline
-    ("M15", "nfet_01v8", 1.26, L, 1, "rs_b", "rep", "rn1", "vss", "as the row NAND3"),
+    ("M15", "nfet_01v8", 1.26, L, 1, "rsel_b", "rep", "rn1", "vss", "as the row NAND3"),
     ("M16", "nfet_01v8", 1.26, L, 1, "rn1", "vddp", "rn2", "vss", "held on, stack as in the row"),
     ("M17", "nfet_01v8", 1.26, L, 1, "rn2", "vddp", "vss", "vss", "held on, stack as in the row"),
-    ("M18", "pfet_01v8", 2.52, L, 1, "rs_b", "rep", "vddp", "vddp", "as three row pull-ups"),
-    ("M19", "pfet_01v8", 3.0, L, 2, "rwl", "rs_b", "vddp", "vddp", "as the wordline inverter"),
-    ("M20", "nfet_01v8", 1.2, L, 1, "rwl", "rs_b", "vss", "vss", "as the wordline inverter"),
+    ("M18", "pfet_01v8", 2.52, L, 1, "rsel_b", "rep", "vddp", "vddp", "as three row pull-ups"),
+    ("M19", "pfet_01v8", 3.0, L, 2, "rwl", "rsel_b", "vddp", "vddp", "as the wordline inverter"),
+    ("M20", "nfet_01v8", 1.2, L, 1, "rwl", "rsel_b", "vss", "vss", "as the wordline inverter"),
     ("M21", "nfet_01v8", 16.0, 0.4, 4, "vss", "rwl", "vss", "vss", "32 access gates"),
     ("M22", "nfet_01v8", 8.0, L, 2, "vss", "rwl", "vss", "vss", "13 fF of wordline wire"),
 
@@ -71,4 +72,42 @@ DEVICES = [
     # wle driver, 16 NAND3 inputs
     ("M41", "nfet_01v8", 2.0, L, 1, "wle", "wle_b", "vss", "vss", "about 50 fF of wle line"),
     ("M42", "pfet_01v8", 4.0, L, 2, "wle", "wle_b", "vddp", "vddp", "about 50 fF of wle line"),
+
+    # restore delay after sae, every stage cleared by sae or sae_n
+    ("M43", "nfet_01v8", N, L, 1, "sd_1", "sae", "vss", "vss", "unit inverter"),
+    ("M44", "pfet_01v8", P, L, 1, "sd_1", "sae", "vddp", "vddp", "unit inverter"),
+    ("M45", "nfet_01v8", N, 0.8, 1, "sd_2", "sd_1", "vss", "vss", "long L adds delay"),
+    ("M46", "pfet_01v8", P, 0.8, 1, "sd_2", "sd_1", "vddp", "vddp", "long L adds delay"),
+    ("M47", "nfet_01v8", N, 0.8, 1, "sd_3", "sd_2", "vss", "vss", "long L adds delay"),
+    ("M48", "pfet_01v8", P, 0.8, 1, "sd_3", "sd_2", "vddp", "vddp", "long L adds delay"),
+    ("M49", "nfet_01v8", N, L, 1, "sd_4", "sd_3", "vss", "vss", "unit inverter"),
+    ("M50", "pfet_01v8", P, L, 1, "sd_4", "sd_3", "vddp", "vddp", "unit inverter"),
+    ("M51", "nfet_01v8", N, L, 1, "sae_n", "sae", "vss", "vss", "unit inverter"),
+    ("M52", "pfet_01v8", P, L, 1, "sae_n", "sae", "vddp", "vddp", "unit inverter"),
+    ("M53", "nfet_01v8", N, 0.7, 1, "rt_1", "sd_4", "rt_1n", "vss", "long L, 3.7 ns after sae at ss_cold"),
+    ("M54", "nfet_01v8", 0.84, L, 1, "rt_1n", "sae", "vss", "vss", "stack"),
+    ("M55", "pfet_01v8", P, 0.7, 1, "rt_1", "sd_4", "vddp", "vddp", "long L adds delay"),
+    ("M56", "pfet_01v8", P, L, 1, "rt_1", "sae", "vddp", "vddp", "fast clear"),
+    ("M57", "nfet_01v8", N, 0.7, 1, "rt_2", "rt_1", "vss", "vss", "long L adds delay"),
+    ("M58", "nfet_01v8", N, L, 1, "rt_2", "sae_n", "vss", "vss", "fast clear"),
+    ("M59", "pfet_01v8", 1.68, 0.7, 1, "rt_2p", "rt_1", "vddp", "vddp", "long L adds delay"),
+    ("M60", "pfet_01v8", 1.68, L, 1, "rt_2", "sae_n", "rt_2p", "vddp", "stack"),
+    ("M61", "nfet_01v8", N, 0.7, 1, "rt_3", "rt_2", "rt_3n", "vss", "long L adds delay"),
+    ("M62", "nfet_01v8", 0.84, L, 1, "rt_3n", "sae", "vss", "vss", "stack"),
+    ("M63", "pfet_01v8", P, 0.7, 1, "rt_3", "rt_2", "vddp", "vddp", "long L adds delay"),
+    ("M64", "pfet_01v8", P, L, 1, "rt_3", "sae", "vddp", "vddp", "fast clear"),
+    ("M65", "nfet_01v8", N, 0.7, 1, "rt_4", "rt_3", "vss", "vss", "long L adds delay"),
+    ("M66", "nfet_01v8", N, L, 1, "rt_4", "sae_n", "vss", "vss", "fast clear"),
+    ("M67", "pfet_01v8", 1.68, 0.7, 1, "rt_4p", "rt_3", "vddp", "vddp", "long L adds delay"),
+    ("M68", "pfet_01v8", 1.68, L, 1, "rt_4", "sae_n", "rt_4p", "vddp", "stack"),
+
+    # restore line drivers, 16 columns
+    ("M69", "nfet_01v8", 0.84, L, 1, "rsi_b", "rt_4", "vss", "vss", "taper 1"),
+    ("M70", "pfet_01v8", 1.68, L, 1, "rsi_b", "rt_4", "vddp", "vddp", "taper 1"),
+    ("M71", "nfet_01v8", 4.0, L, 2, "rs", "rsi_b", "vss", "vss", "about 100 fF of rs line"),
+    ("M72", "pfet_01v8", 8.0, L, 4, "rs", "rsi_b", "vddp", "vddp", "about 100 fF of rs line"),
+    ("M73", "nfet_01v8", 0.84, L, 1, "rsi", "rsi_b", "vss", "vss", "taper 1"),
+    ("M74", "pfet_01v8", 1.68, L, 1, "rsi", "rsi_b", "vddp", "vddp", "taper 1"),
+    ("M75", "nfet_01v8", 4.0, L, 2, "rs_b", "rsi", "vss", "vss", "about 100 fF of rs_b line"),
+    ("M76", "pfet_01v8", 8.0, L, 4, "rs_b", "rsi", "vddp", "vddp", "about 100 fF of rs_b line"),
 ]
