@@ -11,12 +11,18 @@ CONFIG      := signoff/microcache.toml
 CORNER      ?= tt
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# A macro-level ngspice run peaks near 3 GB, so signoff run starts no more
+# runs than the available memory holds, and no more than the cores.
+RUN_PEAK_KB ?= 3500000
+JOBS        := $(shell awk -v peak=$(RUN_PEAK_KB) -v cores=$$(nproc) \
+                 '/^MemAvailable:/ { n = int($$2 / peak); if (n > cores) n = cores; if (n < 1) n = 1; print n }' /proc/meminfo)
+
 CELLS       := $(basename $(notdir $(wildcard xschem/desc/*.py)))
 SCHEMATICS  := $(CELLS:%=xschem/%.sch)
 NETLISTS    := $(CELLS:%=$(BUILD)/xschem/%.spice)
 PLAIN       := $(CELLS:%=$(BUILD)/plain/%.spice)
 
-.PHONY: all netlists schematics benches rtl test bench signoff check clean
+.PHONY: all netlists schematics benches rtl test bench signoff check crossings clean
 
 all: netlists rtl
 
@@ -75,7 +81,22 @@ bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 signoff: all
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "signoff run -j $(JOBS), from the available memory"
+	@for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || exit 1; done
+
+# Each block's shortest bench once at the crossings of the ranges, outside CI.
+# The record keeps misses and failed runs too.
+CROSSINGS        := signoff/crossings/crossings.toml
+CROSSING_CORNERS := ss_cold_typical_passives,ff_hot_low_supply,sf_cold,fs_hot,ff_hot_high_passives,ss_cold_low_passives
+CROSSING_BENCHES := snm sa_offset standby macro
+
+crossings: all
+	@mkdir -p runs
+	@{ echo "make crossings, $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD)"; \
+	   echo "signoff sim -j $(JOBS) --out build/crossings $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS)"; \
+	   echo; \
+	   signoff sim -j $(JOBS) --out build/crossings $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) 2>&1; \
+	   status=$$?; echo; echo "exit status $$status"; } | tee runs/crossings.txt
 
 # The continuous integration entry point
 check: test signoff
