@@ -13,8 +13,8 @@ At VDD/2 the access device pulls the high node toward VBL, so the pull-up
 must hold it. This attempt widened the pull-up to 1.26/0.15 and shortened
 the access device to 0.50/0.15, so that the full-rail read disturbs the low
 node more while the high node holds at VDD/2. The pull-down stayed at
-0.42/0.15. A grid of 36 sizings without mismatch (pull-up 0.84 to 2.0 um,
-access 0.42/0.15 to 0.60/0.25, pull-down 0.42 to 0.70 um) was run first, and
+0.42/0.15. A grid of 42 sizings without mismatch (pull-up 0.84 to 2.0 um,
+access 0.42/0.15 to 0.84/0.15 and 0.60/0.25, pull-down 0.42 to 0.70 um) was run first, and
 its best lowest-corner gain was 1.06.
 
 2 Runs
@@ -39,5 +39,5 @@ fs_cold    1.057               282.1 mV            161.5 mV
 
 The nominal gain rose by about 0.06, but the lowest sample fell to 0.839 at
 sf_hot, below the first cut's 0.867, because the gain's spread over
-mismatch grew to a sigma of 0.071 there. The write trip lost 170 mV at
-fs_cold. The sizing was not kept.
+mismatch grew to a sigma of 0.071 there. The lowest write trip fell from
+330.0 mV to 161.5 mV (fs_cold). The sizing was not kept.

@@ -14,7 +14,7 @@ device at 0.50/0.15 and the pull-down at 0.42/0.15, the sizing of the grid
 with the best gain at the worst corner that still wrote at fs_cold without
 mismatch. Longer access devices (0.50/0.25 and 0.50/0.40 with pull-ups of
 0.84 to 1.68 um) were run without mismatch too and gave a lowest-corner
-gain of 0.98 to 1.00.
+gain of 1.00 to 1.01.
 
 2 Runs
 ======
