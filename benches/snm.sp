@@ -86,6 +86,7 @@ alterparam start_qb = 1
 reset
 dc vblb $&supply 0 -$&step
 wrdata write_qb.dat v(blb) v(xcell.q) v(xcell.qb)
+rusage all
 .endc
 
 .end
