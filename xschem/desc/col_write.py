@@ -23,29 +23,51 @@ DEVICES = [
     ("MWN2", "nfet_01v8",     1.00, 0.15, 1, "blb",    "we_en",   "d_b",    "vss",  "pulls blb low against the cell"),
     ("MWP2", "pfet_01v8",     2.00, 0.15, 1, "blb",    "we_en_b", "d_b",    "vddp", "pulls blb to the full rail"),
 
-    # read switches, open only in writes
-    ("MRN1", "nfet_01v8_lvt", 16.0, 0.15, 4, "bl",     "we_en_b", "sa_bl",  "vss",  "near threshold at ss_cold, wide"),
-    ("MRP1", "pfet_01v8",     2.00, 0.15, 1, "sa_bl",  "we_en",   "bl",     "vddp", "adds conductance at tt and ff"),
-    ("MRN2", "nfet_01v8_lvt", 16.0, 0.15, 4, "blb",    "we_en_b", "sa_blb", "vss",  "near threshold at ss_cold, wide"),
-    ("MRP2", "pfet_01v8",     2.00, 0.15, 1, "sa_blb", "we_en",   "blb",    "vddp", "adds conductance at tt and ff"),
+    # read switch enable, rd_on = not (we_en or rs)
+    # The read switches stay closed while the StrongARM integrates, so that the
+    # bitlines hold its inputs, and open as rs rises, so that the restore
+    # leaves the sense nodes at their own level.
+    ("MGP1", "pfet_01v8",     1.68, 0.15, 1, "rd_p",   "we_en",   "vddp",   "vddp", "NOR2 stack, 2x"),
+    ("MGP2", "pfet_01v8",     1.68, 0.15, 1, "rd_on",  "rs",      "rd_p",   "vddp", "NOR2 stack, 2x"),
+    ("MGN1", "nfet_01v8",     0.84, 0.15, 1, "rd_on",  "we_en",   "vss",    "vss",  "drives two switch gates"),
+    ("MGN2", "nfet_01v8",     0.84, 0.15, 1, "rd_on",  "rs",      "vss",    "vss",  "drives two switch gates"),
+    ("MGN3", "nfet_01v8",     0.84, 0.15, 1, "rd_off", "rd_on",   "vss",    "vss",  "drives two switch gates"),
+    ("MGP3", "pfet_01v8",     1.68, 0.15, 1, "rd_off", "rd_on",   "vddp",   "vddp", "2x for pfet mobility"),
+
+    # read switches, equal n and p widths so that an edge leaves no net charge
+    # At ss_cold the lvt nfet is near threshold at half supply, and the
+    # mismatch of its resistance turns the StrongARM's input charge into
+    # offset. Their gates switch twice in every read, so they are no wider
+    # than the offset needs.
+    ("MRN1", "nfet_01v8_lvt", 6.00, 0.15, 1, "bl",     "rd_on",   "sa_bl",  "vss",  "6 um for offset at ss_cold"),
+    ("MRP1", "pfet_01v8",     6.00, 0.15, 1, "sa_bl",  "rd_off",  "bl",     "vddp", "matches MRN1 charge, helps at tt and ff"),
+    ("MRN2", "nfet_01v8_lvt", 6.00, 0.15, 1, "blb",    "rd_on",   "sa_blb", "vss",  "6 um for offset at ss_cold"),
+    ("MRP2", "pfet_01v8",     6.00, 0.15, 1, "sa_blb", "rd_off",  "blb",    "vddp", "matches MRN2 charge, helps at tt and ff"),
 
     # decision inverters, equal loads on set_b and rst_b
     ("MIN1", "nfet_01v8",     0.42, 0.15, 1, "s",      "set_b",   "vss",    "vss",  "minimum, light load on set_b"),
     ("MIP1", "pfet_01v8",     0.84, 0.15, 1, "s",      "set_b",   "vddp",   "vddp", "2x for pfet mobility"),
     ("MIN2", "nfet_01v8",     0.42, 0.15, 1, "r",      "rst_b",   "vss",    "vss",  "matches MIN1"),
     ("MIP2", "pfet_01v8",     0.84, 0.15, 1, "r",      "rst_b",   "vddp",   "vddp", "matches MIP1"),
+    ("MIN3", "nfet_01v8",     0.42, 0.15, 1, "s_b",    "s",       "vss",    "vss",  "keeps the restore pfet off set_b"),
+    ("MIP3", "pfet_01v8",     0.84, 0.15, 1, "s_b",    "s",       "vddp",   "vddp", "2x for pfet mobility"),
+    ("MIN4", "nfet_01v8",     0.42, 0.15, 1, "r_b",    "r",       "vss",    "vss",  "matches MIN3"),
+    ("MIP4", "pfet_01v8",     0.84, 0.15, 1, "r_b",    "r",       "vddp",   "vddp", "matches MIP3"),
 
     # restore drivers, idle until the StrongARM decides
     # Both StrongARM outputs stay high until it decides, so an unresolved
-    # column drives neither bitline.
-    ("MBP1", "pfet_01v8",     2.00, 0.15, 1, "bl_u",   "set_b",   "vddp",   "vddp", "bl high after a one"),
-    ("MBP2", "pfet_01v8",     2.00, 0.15, 1, "bl",     "rs_b",    "bl_u",   "vddp", "restore enable"),
-    ("MBN1", "nfet_01v8",     1.00, 0.15, 1, "bl",     "rs",      "bl_d",   "vss",  "restore enable"),
-    ("MBN2", "nfet_01v8",     1.00, 0.15, 1, "bl_d",   "r",       "vss",    "vss",  "bl low after a zero"),
-    ("MBP3", "pfet_01v8",     2.00, 0.15, 1, "blb_u",  "rst_b",   "vddp",   "vddp", "blb high after a zero"),
-    ("MBP4", "pfet_01v8",     2.00, 0.15, 1, "blb",    "rs_b",    "blb_u",  "vddp", "restore enable"),
-    ("MBN3", "nfet_01v8",     1.00, 0.15, 1, "blb",    "rs",      "blb_d",  "vss",  "restore enable"),
-    ("MBN4", "nfet_01v8",     1.00, 0.15, 1, "blb_d",  "s",       "vss",    "vss",  "blb low after a one"),
+    # column drives neither bitline. The rs devices sit at the rails and the
+    # decision devices on the pair. The other order left the inner nodes at
+    # the previous read's levels, and rs shared them onto the pair before the
+    # decision (85 mV toward the old data at ss_cold).
+    ("MBP2", "pfet_01v8",     2.00, 0.15, 1, "bl_u",   "rs_b",    "vddp",   "vddp", "restore enable"),
+    ("MBP1", "pfet_01v8",     1.50, 0.15, 1, "bl",     "s_b",     "bl_u",   "vddp", "bl high after a one, matches MBN2"),
+    ("MBN2", "nfet_01v8",     1.50, 0.15, 1, "bl",     "r",       "bl_d",   "vss",  "bl low after a zero, matches MBP1"),
+    ("MBN1", "nfet_01v8",     1.00, 0.15, 1, "bl_d",   "rs",      "vss",    "vss",  "restore enable"),
+    ("MBP4", "pfet_01v8",     2.00, 0.15, 1, "blb_u",  "rs_b",    "vddp",   "vddp", "restore enable"),
+    ("MBP3", "pfet_01v8",     1.50, 0.15, 1, "blb",    "r_b",     "blb_u",  "vddp", "blb high after a zero, matches MBN4"),
+    ("MBN4", "nfet_01v8",     1.50, 0.15, 1, "blb",    "s",       "blb_d",  "vss",  "blb low after a one, matches MBP3"),
+    ("MBN3", "nfet_01v8",     1.00, 0.15, 1, "blb_d",  "rs",      "vss",    "vss",  "restore enable"),
 
     # sense-node equalizer and precharge to VBL
     ("MEN1", "nfet_01v8_lvt", 2.00, 0.15, 1, "sa_bl",  "pre",     "sa_blb", "vss",  "near threshold at ss_cold"),
