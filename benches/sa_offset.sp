@@ -43,7 +43,9 @@ rwe    we_en     we_src    1k
 vweb   we_b_src  0 {vdd}
 rweb   we_en_b   we_b_src  1k
 
-* read restore held off
+* Read restore held off. The restore acts only after a decision, and a search
+* with rs pulsed 1.5 ns after sae gave the same offset, sample for sample, as
+* one without it, with the previous q preset to either level.
 vrs    rs_src    0 0
 rrs    rs        rs_src    1k
 vrsb   rsb_src   0 {vdd}
