@@ -43,7 +43,7 @@ rwl13 wl13 wl_off 1k
 rwl14 wl14 wl_off 1k
 rwl15 wl15 wl_off 1k
 
-* rows 0 and 2 hold 0, row 1 holds 1, the others alternate
+* rows 0 and 2 hold 0 and row 1 holds 1
 .ic v(xcol.xcell0.q)=0 v(xcol.xcell0.qb)={vdd} v(xcol.xcell1.q)={vdd} v(xcol.xcell1.qb)=0
 +   v(xcol.xcell2.q)=0 v(xcol.xcell2.qb)={vdd} v(q)=0 v(xcol.xsense.qx)={vdd}
 
@@ -151,11 +151,13 @@ while cycle < 7
   meas tran e_sa find v(xcol.sa_bl) at=$&tend
   meas tran e_sab find v(xcol.sa_blb) at=$&tend
   meas tran e_vbl find v(vbl) at=$&tend
-  let spread = vector(4)
+  let spread = vector(6)
   let spread[0] = abs(e_bl - e_vbl)
   let spread[1] = abs(e_blb - e_vbl)
   let spread[2] = abs(e_sa - e_vbl)
   let spread[3] = abs(e_sab - e_vbl)
+  let spread[4] = abs(e_bl - e_blb)
+  let spread[5] = abs(e_sa - e_sab)
   let here = 1000 * maximum(spread)
   if here > residue
     let residue = here
