@@ -85,8 +85,9 @@ def main():
     core = ["v(xdut.xcore.vbl)", "v(xdut.xcore.sae)"]
     supplies = ["i(vvdda)", "i(vvddp)"]
     sense = ["v(xdut.xcore.xcol0.xsense.set_b)", "v(xdut.xcore.xcol0.xsense.rst_b)"]
+    pairs = [f"v(xdut.xcore.xcol{bit}.{node})" for bit in range(pattern.BITS) for node in ("bl", "blb", "sa_bl", "sa_blb")]
     decks = {
-        "macro": deck("power-up, checkerboard and inverse at 50 MHz", "macro", 150, clock + core + douts),
+        "macro": deck("power-up, checkerboard and inverse at 50 MHz", "macro", 150, clock + core + douts + pairs),
         "access": deck("clock to output over reads that flip every bit", "access", 20, clock + core + sense + douts),
         "read_current": deck("supply current in back-to-back reads", "read_current", 50, clock + supplies),
         "standby": deck("array supply current when idle", "standby", 100, clock + ["i(vvdda)"]),

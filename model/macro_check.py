@@ -11,6 +11,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from model import pattern
 from model.waveform import WaveformError, logic_level, rising_crossings, sample, read_table, crossing, average
 
@@ -66,12 +68,37 @@ def vbl_errors(table, cycles, start_ns, vdd):
     return 1000 * idle, 1000 * max(restore)
 
 
+def pair_nodes(bit):
+    return [f"v(xdut.xcore.xcol{bit}.{node})" for node in ("bl", "blb", "sa_bl", "sa_blb")]
+
+
+def pair_residue(table, cycles, start_ns):
+    """Worst spread of each bitline pair and sense-node pair, and of every such node from VBL, at the end of each restore phase."""
+    time, vbl = table["time"], table["v(xdut.xcore.vbl)"]
+    nodes = [pair_nodes(bit) for bit in range(pattern.BITS)]
+    for name in [node for column in nodes for node in column]:
+        if name not in table:
+            raise WaveformError(f"{name} was not saved")
+        if len(table[name]) != len(time) or not np.all(np.isfinite(table[name])):
+            raise WaveformError(f"{name} is not a whole waveform")
+    worst = 0.0
+    for index in range(1, len(cycles) + 1):
+        at = (pattern.edge(start_ns, index) - VBL_SETTLE_NS) * NS
+        rail = sample(time, vbl, at)
+        for bl, blb, sa_bl, sa_blb in nodes:
+            levels = [sample(time, table[node], at) for node in (bl, blb, sa_bl, sa_blb)]
+            spreads = [levels[0] - levels[1], levels[2] - levels[3]] + [level - rail for level in levels]
+            worst = max(worst, max(abs(spread) for spread in spreads))
+    return 1000 * worst
+
+
 def macro(table, vdd):
     cycles, start_ns, _, _ = pattern.BENCHES["macro"]
     low, high = sae_pulses(table, cycles, start_ns, vdd)
     idle, restore = vbl_errors(table, cycles, start_ns, vdd)
     return {"bit_errors": read_errors(table, cycles, start_ns, vdd), "sae_pulses_max": high, "sae_pulses_min": low,
-            "vbl_idle_error_mv": idle, "vbl_restore_error_mv": restore}
+            "vbl_idle_error_mv": idle, "vbl_restore_error_mv": restore,
+            "pair_residue_mv": pair_residue(table, cycles, start_ns)}
 
 
 def access(table, vdd):

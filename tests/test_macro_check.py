@@ -31,7 +31,20 @@ def synthetic(cycles, start_ns, flip_bit=None, flip_read=None, sae_extra=0, vbl_
                 table["v(xdut.xcore.sae)"][on] = VDD
     for bit in range(pattern.BITS):
         table[f"v(dout{bit})"] = VDD * words[:, bit]
+        for node in macro_check.pair_nodes(bit):
+            table[node] = np.full_like(time, VDD / 2 + vbl_offset)
     return table
+
+
+def restore_ends(schedule):
+    cycles, start = schedule
+    return [(pattern.edge(start, index) - macro_check.VBL_SETTLE_NS) * NS for index in range(1, len(cycles) + 1)]
+
+
+def offset_at(table, node, at, volts):
+    """Move one node by volts over the last 0.2 ns before a time."""
+    time = table["time"]
+    table[node] = table[node] + volts * ((time > at - 0.2 * NS) & (time < at + 0.01 * NS))
 
 
 @pytest.fixture
@@ -108,3 +121,53 @@ def test_table_reader(tmp_path):
     short.write_text("time v(clk)\n0 0 7\n1e-9 1.8 7\n")
     with pytest.raises(WaveformError):
         read_table(short)
+
+
+def test_pair_residue_known_answer(schedule):
+    table = synthetic(*schedule, vbl_offset=0.02)
+    at = restore_ends(schedule)[20]
+    bl, blb, _, _ = macro_check.pair_nodes(5)
+    offset_at(table, bl, at, 0.005)
+    offset_at(table, blb, at, -0.005)
+    assert macro_check.macro(table, VDD)["pair_residue_mv"] == pytest.approx(10.0, abs=1e-6)
+
+
+def test_pair_residue_ignores_the_access_phase(schedule):
+    table = synthetic(*schedule)
+    time = table["time"]
+    bl = macro_check.pair_nodes(3)[0]
+    table[bl] = np.where((time / NS % pattern.PERIOD_NS) < pattern.HIGH_NS, 0.0, VDD / 2)
+    assert macro_check.macro(table, VDD)["pair_residue_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_pair_residue_picks_the_worst_in_both_orders(schedule):
+    ends = restore_ends(schedule)
+    sa_bl, blb = macro_check.pair_nodes(2)[2], macro_check.pair_nodes(9)[1]
+    for first, second in ((0.004, -0.009), (-0.009, 0.004)):
+        table = synthetic(*schedule)
+        offset_at(table, sa_bl, ends[3], first)
+        offset_at(table, blb, ends[30], second)
+        assert macro_check.macro(table, VDD)["pair_residue_mv"] == pytest.approx(9.0, abs=1e-6)
+
+
+def test_pair_residue_sense_node_from_vbl(schedule):
+    table = synthetic(*schedule)
+    _, _, sa_bl, sa_blb = macro_check.pair_nodes(15)
+    at = restore_ends(schedule)[-1]
+    offset_at(table, sa_bl, at, 0.006)
+    offset_at(table, sa_blb, at, 0.006)
+    assert macro_check.macro(table, VDD)["pair_residue_mv"] == pytest.approx(6.0, abs=1e-6)
+
+
+def test_pair_residue_missing_or_garbled_node_fails(schedule):
+    node = macro_check.pair_nodes(11)[3]
+    missing = synthetic(*schedule)
+    del missing[node]
+    garbled = synthetic(*schedule)
+    garbled[node] = garbled[node].copy()
+    garbled[node][len(garbled[node]) // 2] = np.nan
+    truncated = synthetic(*schedule)
+    truncated[node] = truncated[node][:100]
+    for table in (missing, garbled, truncated):
+        with pytest.raises(WaveformError):
+            macro_check.macro(table, VDD)
