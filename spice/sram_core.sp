@@ -35,13 +35,9 @@ xinv_we_en we_en vss vss vddp vddp we_en_b_line sky130_fd_sc_hd__inv_4
 xdly_sae sae vss vss vddp vddp sae_late sky130_fd_sc_hd__dlygate4sd3_1
 xnor_pre pre_b we_en_line wle sae_late vss vss vddp vddp pre_n sky130_fd_sc_hd__nor4_2
 xbuf_pre pre_n vss vss vddp vddp pre_line sky130_fd_sc_hd__buf_8
+xinv_pre_b pre_n vss vss vddp vddp pre_b_line sky130_fd_sc_hd__inv_8
 xbuf_wl_en wl_en vss vss vddp vddp wl_en_i sky130_fd_sc_hd__buf_2
 xbuf_rd_en rd_en vss vss vddp vddp rd_en_i sky130_fd_sc_hd__buf_2
-
-* The columns' pre_b is high only in the access phase of a read. It resets the
-* bitline charge buckets, which take back the charge that the StrongARM reset
-* leaves on the high side of every read, so writes must not reset them.
-xread_pre pre_n rd_en_i vss vss vddp vddp pre_b_line sky130_fd_sc_hd__and2b_2
 
 * timing, decoder and reference
 xtiming wl_en_i rd_en_i wle sae rs rs_b vddp vss wl_timing

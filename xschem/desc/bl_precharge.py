@@ -1,39 +1,50 @@
 # ==============================================================================
-# bl_precharge.py  bitline equalizer and half-VDD precharge
+# bl_precharge.py  bitline equalizer, half-VDD precharge and charge buckets
 # ==============================================================================
 
-TITLE = "bl_precharge  equalizer and precharge to VBL"
+TITLE = "bl_precharge  equalizer, precharge to VBL, read charge buckets"
 
 PORTS = [("pre", "in"), ("pre_b", "in"), ("bl", "inout"), ("blb", "inout"),
          ("vbl", "inout"), ("vdda", "inout"), ("vss", "inout")]
 
 DEVICES = [
-    # name    model            w     l     nf  d      g        s      b       reason
-    # At ss_cold the pfets are off at half supply and the lvt nfets, with their
-    # sources at 0.75 V, are near threshold, so the switches here are wide.
-    ("MEQN", "nfet_01v8_lvt", 4.00, 0.50, 2, "bl",  "pre",   "blb", "vss",  "equalizer, settles the pair first"),
-    ("MEQP", "pfet_01v8",     2.00, 0.15, 1, "bl",  "pd_b",  "blb", "vdda", "equalizer, helps near a full rail"),
+    # name     model            w     l     nf  d              g        s              b       reason
+    # equalizer
+    # At ss_cold an lvt nfet with 0.75 V of gate drive carries about four times
+    # the current at L = 0.5 that it carries at L = 0.15, so the switches that
+    # pass VDD/2 are long.
+    ("MEQN",  "nfet_01v8_lvt", 4.00, 0.50, 2, "bl",          "pre",   "blb",         "vss",  "L = 0.5 conducts best at VDD/2"),
+    ("MEQP",  "pfet_01v8",     2.00, 0.15, 1, "bl",          "pd_b",  "blb",         "vdda", "helps near a full rail"),
 
-    # The pair must be equal before it meets the rail. A full-rail pair drives
-    # the two sides' switches unequally and would move VBL after every access.
-    ("MDN1", "nfet_01v8",     0.42, 0.50, 1, "pd_b", "pre",   "vss", "vss",  "long L, switches follow the equalizer"),
-    ("MDP1", "pfet_01v8",     0.84, 0.50, 1, "pd_b", "pre",   "vdda", "vdda", "long L adds delay"),
-    ("MDN2", "nfet_01v8",     0.84, 0.15, 1, "pd",   "pd_b",  "vss", "vss",  "drives two switch gates"),
-    ("MDP2", "pfet_01v8",     1.68, 0.15, 1, "pd",   "pd_b",  "vdda", "vdda", "drives two switch gates"),
+    # precharge delay
+    # Only the turn-on is delayed. A precharge switch still on when the write
+    # drivers or the row start pulled VBL down by 120 mV at sf_hot, so pd_b
+    # rises through a strong pfet.
+    ("MDN1",  "nfet_01v8",     0.42, 0.50, 1, "pd_b",        "pre",   "vss",         "vss",  "long L, precharge follows the equalizer"),
+    ("MDP1",  "pfet_01v8",     1.68, 0.15, 1, "pd_b",        "pre",   "vdda",        "vdda", "fast, precharge off at once"),
+    ("MDN2",  "nfet_01v8",     0.84, 0.15, 1, "pd",          "pd_b",  "vss",         "vss",  "drives the precharge gates"),
+    ("MDP2",  "pfet_01v8",     1.68, 0.15, 1, "pd",          "pd_b",  "vdda",        "vdda", "drives the precharge gates"),
 
-    ("MPN1", "nfet_01v8_lvt", 4.00, 0.50, 2, "bl",  "pd",    "vbl", "vss",  "wide, near threshold at ss_cold"),
-    ("MPP1", "pfet_01v8",     0.50, 0.15, 1, "bl",  "pd_b",  "vbl", "vdda", "helps at 1.95 V"),
-    ("MPN2", "nfet_01v8_lvt", 4.00, 0.50, 2, "blb", "pd",    "vbl", "vss",  "wide, near threshold at ss_cold"),
-    ("MPP2", "pfet_01v8",     0.50, 0.15, 1, "blb", "pd_b",  "vbl", "vdda", "helps at 1.95 V"),
+    # precharge to VBL
+    ("MPN1",  "nfet_01v8_lvt", 4.00, 0.50, 2, "bl",          "pd",    "vbl",         "vss",  "as MEQN, pulls bl to VBL"),
+    ("MPP1",  "pfet_01v8",     0.50, 0.15, 1, "bl",          "pd_b",  "vbl",         "vdda", "helps at 1.95 V"),
+    ("MPN2",  "nfet_01v8_lvt", 4.00, 0.50, 2, "blb",         "pd",    "vbl",         "vss",  "matches MPN1"),
+    ("MPP2",  "pfet_01v8",     0.50, 0.15, 1, "blb",         "pd_b",  "vbl",         "vdda", "matches MPP1"),
 
-    ("MSA1", "nfet_01v8_lvt", 0.84, 0.50, 1, "bl",  "pre",   "sa1", "vss",  "bucket connect"),
-    ("MSB1", "nfet_01v8_lvt", 0.84, 0.50, 1, "sa1", "pd",    "sk1", "vss",  "bucket connect, late"),
-    ("MSC1", "nfet_01v8",     0.42, 0.15, 1, "sk1", "pre_b", "sr1", "vss",  "bucket reset"),
-    ("MSD1", "nfet_01v8",     0.42, 0.15, 1, "sr1", "pd_b",  "vss", "vss",  "bucket reset, late"),
-    ("MSK1", "nfet_01v8_lvt", 1.40, 0.80, 1, "sk1", "vdda",  "sk1", "vss",  "bucket"),
-    ("MSA2", "nfet_01v8_lvt", 0.84, 0.50, 1, "blb", "pre",   "sa2", "vss",  "bucket connect"),
-    ("MSB2", "nfet_01v8_lvt", 0.84, 0.50, 1, "sa2", "pd",    "sk2", "vss",  "bucket connect, late"),
-    ("MSC2", "nfet_01v8",     0.42, 0.15, 1, "sk2", "pre_b", "sr2", "vss",  "bucket reset"),
-    ("MSD2", "nfet_01v8",     0.42, 0.15, 1, "sr2", "pd_b",  "vss", "vss",  "bucket reset, late"),
-    ("MSK2", "nfet_01v8_lvt", 1.40, 0.80, 1, "sk2", "vdda",  "sk2", "vss",  "bucket"),
+    # charge buckets
+    # Every access leaves charge on the pair once it is released (the
+    # StrongARM reset in reads, the write and read switches in writes), and
+    # the reference sinks little of it at 1.5 V. Each bucket is emptied to
+    # ground in the access phase and shares charge with its bitline in the
+    # restore phase. The series pairs keep connect and reset from overlapping.
+    ("MCA1",  "nfet_01v8_lvt", 0.84, 0.50, 1, "bl",          "pre",   "bl_link",     "vss",  "connect, off first at the access"),
+    ("MCB1",  "nfet_01v8_lvt", 0.84, 0.50, 1, "bl_link",     "pd",    "bl_bucket",   "vss",  "connect, on last at the restore"),
+    ("MRA1",  "nfet_01v8",     0.42, 0.15, 1, "bl_bucket",   "pre_b", "bl_reset",    "vss",  "reset, off first at the restore"),
+    ("MRB1",  "nfet_01v8",     0.42, 0.15, 1, "bl_reset",    "pd_b",  "vss",         "vss",  "reset, waits for the connect"),
+    ("MCAP1", "nfet_01v8_lvt", 1.70, 0.80, 1, "bl_bucket",   "vdda",  "bl_bucket",   "vss",  "about 11 fF of gate, inverted up to VBL"),
+    ("MCA2",  "nfet_01v8_lvt", 0.84, 0.50, 1, "blb",         "pre",   "blb_link",    "vss",  "matches MCA1"),
+    ("MCB2",  "nfet_01v8_lvt", 0.84, 0.50, 1, "blb_link",    "pd",    "blb_bucket",  "vss",  "matches MCB1"),
+    ("MRA2",  "nfet_01v8",     0.42, 0.15, 1, "blb_bucket",  "pre_b", "blb_reset",   "vss",  "matches MRA1"),
+    ("MRB2",  "nfet_01v8",     0.42, 0.15, 1, "blb_reset",   "pd_b",  "vss",         "vss",  "matches MRB1"),
+    ("MCAP2", "nfet_01v8_lvt", 1.70, 0.80, 1, "blb_bucket",  "vdda",  "blb_bucket",  "vss",  "matches MCAP1"),
 ]

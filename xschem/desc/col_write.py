@@ -48,7 +48,7 @@ DEVICES = [
     ("MBN4", "nfet_01v8",     1.00, 0.15, 1, "blb_d",  "s",       "vss",    "vss",  "blb low after a one"),
 
     # sense-node equalizer and precharge to VBL
-    ("MEN1", "nfet_01v8_lvt", 2.00, 0.50, 1, "sa_bl",  "pre",     "sa_blb", "vss",  "near threshold at ss_cold"),
-    ("MEN2", "nfet_01v8_lvt", 2.00, 0.50, 1, "sa_bl",  "pre",     "vbl",    "vss",  "near threshold at ss_cold"),
-    ("MEN3", "nfet_01v8_lvt", 2.00, 0.50, 1, "sa_blb", "pre",     "vbl",    "vss",  "near threshold at ss_cold"),
+    ("MEN1", "nfet_01v8_lvt", 2.00, 0.50, 1, "sa_bl",  "pre",     "sa_blb", "vss",  "L = 0.5 conducts best at VDD/2"),
+    ("MEN2", "nfet_01v8_lvt", 2.00, 0.50, 1, "sa_bl",  "pre",     "vbl",    "vss",  "pulls sa_bl to VBL"),
+    ("MEN3", "nfet_01v8_lvt", 2.00, 0.50, 1, "sa_blb", "pre",     "vbl",    "vss",  "matches MEN2"),
 ]

@@ -17,10 +17,13 @@ DEVICES = [
     ("M2", "nfet_01v8_lvt", 2, 1, 1, "mid", "mid", "xb", "xb", "lower diode, matches M1"),
     ("R2", "res_high_po", 0.35, 160, 1, "xb", None, "vss", "vss", "matches R1"),
 
-    # NMOS follower and its bleeder at four times the chain current
-    ("M3", "nfet_01v8_lvt", 8, 1, 4, "vdda", "gn", "vbl", "vbl", "4x M1, same density"),
-    ("M4", "nfet_01v8_lvt", 8, 1, 4, "vbl", "vbl", "yb", "yb", "bleeder diode, 4x M2"),
-    ("R3", "res_high_po", 1.40, 160, 1, "yb", None, "vss", "vss", "R2 over four"),
+    # NMOS follower and its bleeder at eight times the chain current
+    # The bitline switches leave up to about 7 fC per column and cycle on the
+    # rail, so the follower runs at twice the first cut's current to halve the
+    # rail's output resistance.
+    ("M3", "nfet_01v8_lvt", 16, 1, 8, "vdda", "gn", "vbl", "vbl", "8x M1, same density"),
+    ("M4", "nfet_01v8_lvt", 16, 1, 8, "vbl", "vbl", "yb", "yb", "bleeder diode, 8x M2"),
+    ("R3", "res_high_po", 2.80, 160, 1, "yb", None, "vss", "vss", "R2 over eight"),
 
     # PMOS clamp branch on a divider of its own
     ("R4", "res_high_po", 0.35, 300, 1, "vdda", None, "midp", "vss", "divider, 3.2 uA at 1.8 V"),
