@@ -18,9 +18,9 @@ DEVICES = [
     ("R2", "res_high_po", 0.35, 160, 1, "xb", None, "vss", "vss", "matches R1"),
 
     # NMOS follower and its bleeder at eight times the chain current
-    # The bitline switches leave up to about 7 fC per column and cycle on the
-    # rail, so the follower runs at twice the first cut's current to halve the
-    # rail's output resistance.
+    # With the bitline buckets in place an access can still leave about 7 fC
+    # per column on the rail at 1.5 V, so the follower runs at twice its
+    # earlier current, which halves the rail's output resistance.
     ("M3", "nfet_01v8_lvt", 16, 1, 8, "vdda", "gn", "vbl", "vbl", "8x M1, same density"),
     ("M4", "nfet_01v8_lvt", 16, 1, 8, "vbl", "vbl", "yb", "yb", "bleeder diode, 8x M2"),
     ("R3", "res_high_po", 2.80, 160, 1, "yb", None, "vss", "vss", "R2 over eight"),
