@@ -51,10 +51,10 @@ benches:
 	$(PYTHON) benches/gen_benches.py
 
 # ------------------------------------------------------------------------------
-# Controller for d_cosim
+# Controller for d_cosim, and its gate-level netlist for the timing benches
 # ------------------------------------------------------------------------------
 
-rtl: $(BUILD)/rtl/sram_ctrl_cosim.so
+rtl: $(BUILD)/rtl/sram_ctrl_cosim.so $(BUILD)/rtl/sram_ctrl_gates.spice
 
 # vlnggen names its library after a source ending in .v, so it is given a link.
 $(BUILD)/rtl/sram_ctrl_cosim.so: rtl/sram_ctrl.sv rtl/sram_ctrl_cosim.sv
@@ -63,6 +63,14 @@ $(BUILD)/rtl/sram_ctrl_cosim.so: rtl/sram_ctrl.sv rtl/sram_ctrl_cosim.sv
 	ln -sf $(abspath rtl/sram_ctrl_cosim.sv) $(@D)/sram_ctrl_cosim.v
 	cd $(@D) && ngspice vlnggen sram_ctrl_cosim.v $(abspath rtl/sram_ctrl.sv) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -s $@ || { cat $(@D)/vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
+
+$(BUILD)/rtl/sram_ctrl_gates.v: rtl/sram_ctrl.sv rtl/synth.tcl
+	@mkdir -p $(@D)
+	@command -v yosys >/dev/null || { echo "missing tool: yosys"; exit 1; }
+	SYNTH_SOURCE=rtl/sram_ctrl.sv SYNTH_OUTPUT=$@ PDK_ROOT=$(PDK_ROOT) yosys -q -c rtl/synth.tcl -l $(@D)/synth.log > /dev/null
+
+$(BUILD)/rtl/sram_ctrl_gates.spice: $(BUILD)/rtl/sram_ctrl_gates.v rtl/write_gates.py
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) rtl/write_gates.py $< $@
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

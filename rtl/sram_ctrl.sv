@@ -17,10 +17,9 @@ module sram_ctrl (
     output logic        rd_en
 );
 
-    // Each phase output is the XOR of a toggle flop on the rising edge and its
-    // follower on the falling edge. Only one XOR input moves at each edge, so
-    // the outputs cannot glitch, and clk never reaches them through a gate.
-    logic access_rise, access_fall;
+    // we_en and rd_en are each the XOR of a toggle flop on the rising edge and
+    // its follower on the falling edge. Only one XOR input moves at each edge,
+    // so neither can glitch.
     logic write_rise,  write_fall;
     logic read_rise,   read_fall;
 
@@ -32,7 +31,6 @@ module sram_ctrl (
         if (!rst_n) begin
             a           <= '0;
             d           <= '0;
-            access_rise <= 1'b0;
             write_rise  <= 1'b0;
             read_rise   <= 1'b0;
         end else begin
@@ -40,7 +38,6 @@ module sram_ctrl (
                 a <= addr;
                 d <= din;
             end
-            access_rise <= access_rise ^ ce;
             write_rise  <= write_rise  ^ (ce & we);
             read_rise   <= read_rise   ^ (ce & ~we);
         end
@@ -52,15 +49,41 @@ module sram_ctrl (
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            access_fall <= 1'b0;
             write_fall  <= 1'b0;
             read_fall   <= 1'b0;
         end else begin
-            access_fall <= access_rise;
             write_fall  <= write_rise;
             read_fall   <= read_rise;
         end
     end
+
+    // ---------------------------------------------------------------------------
+    // Wordline enable gate
+    // ---------------------------------------------------------------------------
+
+    // wl_en is the clock itself, gated by ce as it stood at the rising edge, so
+    // that no register lies between the clock pin and the wordline. The latch
+    // has an asynchronous reset because a reset pulse inside the access phase
+    // must not reopen the row with the address register cleared.
+    logic access_gate;
+
+`ifdef SYNTHESIS
+    // Kit cells by name, because Yosys turns a reset latch into a plain latch
+    // with its gate and data decoded from rst_n.
+    sky130_fd_sc_hd__dlrtn_1 gate_latch (.D(ce), .GATE_N(clk), .RESET_B(rst_n), .Q(access_gate));
+    sky130_fd_sc_hd__and2_2  wl_en_and  (.A(clk), .B(access_gate), .X(wl_en));
+    sky130_fd_sc_hd__and2_2  pre_b_and  (.A(clk), .B(access_gate), .X(pre_b));
+`else
+    always_latch begin
+        if (!rst_n)
+            access_gate = 1'b0;
+        else if (!clk)
+            access_gate = ce;
+    end
+
+    assign wl_en = clk & access_gate;
+    assign pre_b = wl_en;
+`endif
 
     // ---------------------------------------------------------------------------
     // Phase outputs
@@ -69,14 +92,11 @@ module sram_ctrl (
     // Reset clears both flops of a pair at once when it arrives in the restore
     // phase, and their XOR could pulse. Gating with rst_n holds the outputs low
     // before the flops' reset-to-Q delay has passed.
-    logic access_phase, write_phase, read_phase;
+    logic write_phase, read_phase;
 
-    assign access_phase = (access_rise ^ access_fall) & rst_n;
     assign write_phase  = (write_rise  ^ write_fall)  & rst_n;
     assign read_phase   = (read_rise   ^ read_fall)   & rst_n;
 
-    assign pre_b = access_phase;
-    assign wl_en = access_phase;
     assign we_en = write_phase;
     assign rd_en = read_phase;
 
