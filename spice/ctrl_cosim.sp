@@ -7,7 +7,7 @@
 + a3 a2 a1 a0
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 + pre_b wl_en we_en rd_en
-+ tctrl=2.2n tlag=0.3n
++ tctrl=0.135n tlag=0.28n tphase=0.51n
 
 * ------------------------------------------------------------------------------
 * Input bridges
@@ -44,9 +44,10 @@ actrl [clk_i rst_n_i ce_i we_i addr3_i addr2_i addr1_i addr0_i
 * Clock-to-output delay
 * ------------------------------------------------------------------------------
 
-* The routed controller's clock pin to output is modelled here rather than in
-* the RTL. The address lags the phase outputs by tlag, the largest skew the
-* flow is held to, so that the decoder sees its worst case.
+* The gate-level controller's delays at ss_cold are modelled here rather than
+* in the RTL. wl_en and pre_b come from the clock through a latch gate, tctrl
+* after the clock pin. The registers land later: the address and data tlag
+* after wl_en, and we_en and rd_en tphase after it.
 * From clk to an output, both at vdd/2, the bridges and d_cosim add 70 ps to
 * tctrl. The input bridge samples only at accepted timepoints, so an output
 * can land up to one maximum step later still.
@@ -55,30 +56,31 @@ aa2 a2_q a2_o ctrl_addr_delay
 aa1 a1_q a1_o ctrl_addr_delay
 aa0 a0_q a0_o ctrl_addr_delay
 
-ad15 d15_q d15_o ctrl_delay
-ad14 d14_q d14_o ctrl_delay
-ad13 d13_q d13_o ctrl_delay
-ad12 d12_q d12_o ctrl_delay
-ad11 d11_q d11_o ctrl_delay
-ad10 d10_q d10_o ctrl_delay
-ad9  d9_q  d9_o  ctrl_delay
-ad8  d8_q  d8_o  ctrl_delay
-ad7  d7_q  d7_o  ctrl_delay
-ad6  d6_q  d6_o  ctrl_delay
-ad5  d5_q  d5_o  ctrl_delay
-ad4  d4_q  d4_o  ctrl_delay
-ad3  d3_q  d3_o  ctrl_delay
-ad2  d2_q  d2_o  ctrl_delay
-ad1  d1_q  d1_o  ctrl_delay
-ad0  d0_q  d0_o  ctrl_delay
+ad15 d15_q d15_o ctrl_addr_delay
+ad14 d14_q d14_o ctrl_addr_delay
+ad13 d13_q d13_o ctrl_addr_delay
+ad12 d12_q d12_o ctrl_addr_delay
+ad11 d11_q d11_o ctrl_addr_delay
+ad10 d10_q d10_o ctrl_addr_delay
+ad9  d9_q  d9_o  ctrl_addr_delay
+ad8  d8_q  d8_o  ctrl_addr_delay
+ad7  d7_q  d7_o  ctrl_addr_delay
+ad6  d6_q  d6_o  ctrl_addr_delay
+ad5  d5_q  d5_o  ctrl_addr_delay
+ad4  d4_q  d4_o  ctrl_addr_delay
+ad3  d3_q  d3_o  ctrl_addr_delay
+ad2  d2_q  d2_o  ctrl_addr_delay
+ad1  d1_q  d1_o  ctrl_addr_delay
+ad0  d0_q  d0_o  ctrl_addr_delay
 
 apre_b pre_b_q pre_b_o ctrl_delay
 awl_en wl_en_q wl_en_o ctrl_delay
-awe_en we_en_q we_en_o ctrl_delay
-ard_en rd_en_q rd_en_o ctrl_delay
+awe_en we_en_q we_en_o ctrl_phase_delay
+ard_en rd_en_q rd_en_o ctrl_phase_delay
 
-.model ctrl_delay      d_buffer rise_delay={tctrl}      fall_delay={tctrl}
-.model ctrl_addr_delay d_buffer rise_delay={tctrl+tlag} fall_delay={tctrl+tlag}
+.model ctrl_delay       d_buffer rise_delay={tctrl}        fall_delay={tctrl}
+.model ctrl_addr_delay  d_buffer rise_delay={tctrl+tlag}   fall_delay={tctrl+tlag}
+.model ctrl_phase_delay d_buffer rise_delay={tctrl+tphase} fall_delay={tctrl+tphase}
 
 * ------------------------------------------------------------------------------
 * Output bridges

@@ -14,8 +14,9 @@ DECK = ROOT / "tests" / "cases" / "cosim_probe.sp"
 LIBRARY = ROOT / "build" / "rtl" / "sram_ctrl_cosim.so"
 SOURCES = [ROOT / "rtl" / "sram_ctrl.sv", ROOT / "rtl" / "sram_ctrl_cosim.sv"]
 
-TCTRL = 2.2e-9
-TLAG = 0.3e-9
+TCTRL = 0.135e-9
+TLAG = 0.28e-9
+TPHASE = 0.51e-9
 
 # Input bridge, d_cosim and half of the 100 ps output edge add to tctrl.
 BRIDGES = 10e-12 + 10e-12 + 50e-12
@@ -107,9 +108,10 @@ def expected(figures):
             changes[name].append((assertion, 0))
 
     delay = TCTRL + BRIDGES
-    result = {node: ([t + delay for t in up], [t + delay for t in down])
+    lags = {"pre_b": 0.0, "wl_en": 0.0, "we_en": TPHASE, "rd_en": TPHASE}
+    result = {node: ([t + delay + lags[node] for t in up], [t + delay + lags[node] for t in down])
               for node, (up, down) in phases.items()}
-    for name, width, lag in (("a", 4, TLAG), ("d", 16, 0.0)):
+    for name, width, lag in (("a", 4, TLAG), ("d", 16, TLAG)):
         for bit in range(width):
             up, down, level = [], [], 0
             for time, value in changes[name]:

@@ -107,7 +107,7 @@ xctrl clk rst_n ce we addr3 addr2 addr1 addr0
 + a3 a2 a1 a0
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 + pre_b wl_en we_en rd_en
-+ ctrl_cosim tctrl=2.2n tlag=0.3n
++ ctrl_cosim
 
 * The dac_bridge outputs are ideal sources, so the input capacitance of a
 * sky130_fd_sc_hd buffer stands in for the core.
