@@ -39,12 +39,15 @@ def pwl(name, levels, start_ns):
     return source + [f"r{name} {name}_src {name} {SOURCE_OHM}", f"c{name} {name} 0 {PIN_FF}f"]
 
 
-def deck(title, name, max_step_ps, saves):
+def deck(title, name, max_step_ps, saves, gates=False):
     cycles, start_ns, ramp_ns, reset_ns = pattern.BENCHES[name]
     stop_ns = pattern.edge(start_ns, len(cycles))
     lines = [f"* {name}  {title}"] + banner(f"{name}.sp", title)
     lines += ["* Typed out by benches/gen_benches.py; edit the generator, not this file.", ""]
-    lines += [".include ../spice/sram16x16.sp", '.model sram_ctrl_rtl d_cosim simulation="$ROOT/build/rtl/sram_ctrl_cosim.so" delay=10p', ""]
+    if gates:
+        lines += [".include ../spice/sram16x16_gates.sp", ""]
+    else:
+        lines += [".include ../spice/sram16x16.sp", '.model sram_ctrl_rtl d_cosim simulation="$ROOT/build/rtl/sram_ctrl_cosim.so" delay=10p', ""]
 
     lines += ["* supplies ramped from 0 V" if ramp_ns else "* supplies, settled at the operating point"]
     for supply in ("vdda", "vddp"):
@@ -84,11 +87,12 @@ def main():
     clock = ["v(clk)"]
     core = ["v(xdut.xcore.vbl)", "v(xdut.xcore.sae)"]
     supplies = ["i(vvdda)", "i(vvddp)"]
-    sense = ["v(xdut.xcore.xcol0.xsense.set_b)", "v(xdut.xcore.xcol0.xsense.rst_b)"]
+    sense = ["v(xdut.xcore.xcol0.set_b)", "v(xdut.xcore.xcol0.rst_b)"]
+    controller = ["v(xdut.wl_en)"] + [f"v(xdut.a{bit})" for bit in range(4)]
     decks = {
         "macro": deck("power-up, checkerboard and inverse at 50 MHz", "macro", 150, clock + core + douts),
-        "access": deck("clock to output over reads that flip every bit", "access", 20, clock + core + sense + douts),
-        "read_current": deck("supply current in back-to-back reads", "read_current", 50, clock + supplies),
+        "access": deck("clock to output over reads that flip every bit", "access", 20, clock + core + sense + controller + douts, gates=True),
+        "read_current": deck("supply current in back-to-back reads", "read_current", 50, clock + supplies, gates=True),
         "standby": deck("array supply current when idle", "standby", 100, clock + ["i(vvdda)"]),
     }
     for name, text in decks.items():

@@ -5,8 +5,7 @@
 
 * Typed out by benches/gen_benches.py; edit the generator, not this file.
 
-.include ../spice/sram16x16.sp
-.model sram_ctrl_rtl d_cosim simulation="$ROOT/build/rtl/sram_ctrl_cosim.so" delay=10p
+.include ../spice/sram16x16_gates.sp
 
 * supplies, settled at the operating point
 vvdda vdda_src 0 {vdd}

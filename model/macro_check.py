@@ -74,10 +74,29 @@ def macro(table, vdd):
             "vbl_idle_error_mv": idle, "vbl_restore_error_mv": restore}
 
 
+def controller_delays(table, begin, stop, clock, vdd):
+    """Clock edge to wl_en, and the latest address bit that moves after wl_en, in one cycle."""
+    time = table["time"]
+    enable = crossing(time, table["v(xdut.wl_en)"], vdd / 2, clock, stop, rising=True)
+    if not enable > clock:
+        raise WaveformError(f"wl_en did not rise in the read at {begin / NS:.0f} ns")
+    moves = []
+    for bit in range(4):
+        trace = table[f"v(xdut.a{bit})"]
+        before, after = logic_level(sample(time, trace, begin), vdd), logic_level(sample(time, trace, stop), vdd)
+        if before is None or after is None:
+            raise WaveformError(f"address bit a{bit} is between levels in the read at {begin / NS:.0f} ns")
+        if before != after:
+            moves.append(crossing(time, trace, vdd / 2, begin, stop, rising=bool(after)))
+    lag = max(moves) - enable if moves else -math.inf
+    return enable - clock, lag
+
+
 def access(table, vdd):
     """Clock edge to the last output bit at vdd/2, over reads that flip every bit of the previous read."""
     cycles, start_ns, _, _ = pattern.BENCHES["access"]
     time, worst, resolution, previous = table["time"], 0.0, 0.0, None
+    enable_worst, lag_worst = 0.0, -math.inf
     for index, cycle in enumerate(cycles):
         if cycle.write:
             continue
@@ -86,11 +105,13 @@ def access(table, vdd):
         clock = crossing(time, table["v(clk)"], vdd / 2, begin - 1 * NS, stop, rising=True)
         fire = crossing(time, table["v(xdut.xcore.sae)"], vdd / 2, begin, stop, rising=True)
         falls = [crossing(time, table[node], vdd / 2, fire, stop, rising=False)
-                 for node in ("v(xdut.xcore.xcol0.xsense.set_b)", "v(xdut.xcore.xcol0.xsense.rst_b)")]
+                 for node in ("v(xdut.xcore.xcol0.set_b)", "v(xdut.xcore.xcol0.rst_b)")]
         decided = min((fall for fall in falls if fall == fall), default=math.nan)
         if not decided - fire >= 0:
             raise WaveformError(f"the sense amplifier of bit 0 did not resolve in the read at {begin / NS:.0f} ns")
         resolution = max(resolution, decided - fire)
+        enable, lag = controller_delays(table, begin, stop, clock, vdd)
+        enable_worst, lag_worst = max(enable_worst, enable), max(lag_worst, lag)
         if previous is not None:
             if previous != pattern.inverse(cycle.data):
                 raise WaveformError("the schedule has a read that does not flip every bit")
@@ -101,7 +122,10 @@ def access(table, vdd):
                     raise WaveformError(f"dout{bit} did not switch in the read at {begin / NS:.0f} ns")
                 worst = max(worst, landed - clock)
         previous = cycle.data
-    return {"access_ns": worst / NS, "sense_resolution_ns": resolution / NS}
+    if lag_worst == -math.inf:
+        raise WaveformError("no address bit moved in any read")
+    return {"access_ns": worst / NS, "sense_resolution_ns": resolution / NS,
+            "clk_to_wl_en_ns": enable_worst / NS, "address_lag_ns": lag_worst / NS}
 
 
 def read_current(table, vdd):
@@ -109,8 +133,9 @@ def read_current(table, vdd):
     cycles, start_ns, _, _ = pattern.BENCHES["read_current"]
     reads = [index for index, cycle in enumerate(cycles) if not cycle.write]
     begin, stop = pattern.edge(start_ns, reads[0]) * NS, pattern.edge(start_ns, reads[-1] + 1) * NS
-    total = table["i(vvdda)"] + table["i(vvddp)"]
-    return {"supply_ua": -1e6 * average(table["time"], total, begin, stop)}
+    array = -1e6 * average(table["time"], table["i(vvdda)"], begin, stop)
+    periphery = -1e6 * average(table["time"], table["i(vvddp)"], begin, stop)
+    return {"supply_ua": array + periphery, "vdda_ua": array, "vddp_ua": periphery}
 
 
 def standby(table, vdd):
