@@ -8,7 +8,8 @@ PORTS = [("wl_en", "in"), ("rd_en", "in"), ("wle", "out"), ("sae", "out"), ("rs"
          ("vddp", "inout"), ("vss", "inout")]
 
 N, P, L = 0.42, 0.84, 0.15
-LD = 0.5
+LD = 0.25
+LR = 0.35
 
 DEVICES = [
     # replica of the address inverter and its two NOR loads
@@ -28,8 +29,8 @@ DEVICES = [
     ("M10", "pfet_01v8", 3.36, L, 1, "vddp", "r2", "vddp", "vddp", "four NAND3 pull-up gates"),
 
     # address lag margin, two stages
-    ("M11", "nfet_01v8", N, LD, 1, "g1", "r2", "vss", "vss", "long channel delay"),
-    ("M12", "pfet_01v8", P, LD, 1, "g1", "r2", "vddp", "vddp", "long channel delay"),
+    ("M11", "nfet_01v8", N, LD, 1, "g1", "r2", "vss", "vss", "longer channel, address lag margin"),
+    ("M12", "pfet_01v8", P, LD, 1, "g1", "r2", "vddp", "vddp", "longer channel, address lag margin"),
     ("M13", "nfet_01v8", N, L, 1, "rep", "g1", "vss", "vss", "unit inverter"),
     ("M14", "pfet_01v8", P, L, 1, "rep", "g1", "vddp", "vddp", "unit inverter"),
 
@@ -60,45 +61,45 @@ DEVICES = [
     ("M32", "pfet_01v8", 1.68, L, 1, "sae_i", "sae_b", "vddp", "vddp", "taper 1"),
     ("M33", "nfet_01v8", 2.5, L, 1, "sae_1", "sae_i", "vss", "vss", "taper 2"),
     ("M34", "pfet_01v8", 5.0, L, 2, "sae_1", "sae_i", "vddp", "vddp", "taper 2"),
-    ("M35", "nfet_01v8", 8.0, L, 4, "sae", "sae_1", "vss", "vss", "about 200 fF of sae line"),
-    ("M36", "pfet_01v8", 16.0, L, 8, "sae", "sae_1", "vddp", "vddp", "about 200 fF of sae line"),
+    ("M35", "nfet_01v8", 8.0, L, 4, "sae", "sae_1", "vss", "vss", "16 sense amplifiers, 0.12 ns edge at ss_cold"),
+    ("M36", "pfet_01v8", 16.0, L, 8, "sae", "sae_1", "vddp", "vddp", "16 sense amplifiers, 0.12 ns edge at ss_cold"),
 
     # wordline cut in reads, wle = rep and not sae
-    ("M37", "nfet_01v8", 0.84, L, 1, "wle_b", "rep", "wg", "vss", "2x for the stack"),
-    ("M38", "nfet_01v8", 0.84, L, 1, "wg", "sae_b", "vss", "vss", "2x for the stack"),
-    ("M39", "pfet_01v8", P, L, 1, "wle_b", "rep", "vddp", "vddp", "unit pull-up"),
-    ("M40", "pfet_01v8", P, L, 1, "wle_b", "sae_b", "vddp", "vddp", "unit pull-up"),
+    ("M37", "nfet_01v8", 1.68, L, 1, "wle_b", "rep", "wg", "vss", "4x, drives the wle driver"),
+    ("M38", "nfet_01v8", 1.68, L, 1, "wg", "sae_b", "vss", "vss", "4x, drives the wle driver"),
+    ("M39", "pfet_01v8", 1.68, L, 1, "wle_b", "rep", "vddp", "vddp", "2x pull-up"),
+    ("M40", "pfet_01v8", 1.68, L, 1, "wle_b", "sae_b", "vddp", "vddp", "2x pull-up"),
 
     # wle driver, 16 NAND3 inputs
-    ("M41", "nfet_01v8", 2.0, L, 1, "wle", "wle_b", "vss", "vss", "about 50 fF of wle line"),
-    ("M42", "pfet_01v8", 4.0, L, 2, "wle", "wle_b", "vddp", "vddp", "about 50 fF of wle line"),
+    ("M41", "nfet_01v8", 4.0, L, 2, "wle", "wle_b", "vss", "vss", "about 50 fF of wle line, fast edge"),
+    ("M42", "pfet_01v8", 8.0, L, 4, "wle", "wle_b", "vddp", "vddp", "about 50 fF of wle line, fast edge"),
 
     # restore delay after sae, every stage cleared by sae or sae_n
     ("M43", "nfet_01v8", N, L, 1, "sd_1", "sae", "vss", "vss", "unit inverter"),
     ("M44", "pfet_01v8", P, L, 1, "sd_1", "sae", "vddp", "vddp", "unit inverter"),
-    ("M45", "nfet_01v8", N, 0.8, 1, "sd_2", "sd_1", "vss", "vss", "long L adds delay"),
-    ("M46", "pfet_01v8", P, 0.8, 1, "sd_2", "sd_1", "vddp", "vddp", "long L adds delay"),
-    ("M47", "nfet_01v8", N, 0.8, 1, "sd_3", "sd_2", "vss", "vss", "long L adds delay"),
-    ("M48", "pfet_01v8", P, 0.8, 1, "sd_3", "sd_2", "vddp", "vddp", "long L adds delay"),
+    ("M45", "nfet_01v8", N, L, 1, "sd_2", "sd_1", "vss", "vss", "unit inverter"),
+    ("M46", "pfet_01v8", P, L, 1, "sd_2", "sd_1", "vddp", "vddp", "unit inverter"),
+    ("M47", "nfet_01v8", N, L, 1, "sd_3", "sd_2", "vss", "vss", "unit inverter"),
+    ("M48", "pfet_01v8", P, L, 1, "sd_3", "sd_2", "vddp", "vddp", "unit inverter"),
     ("M49", "nfet_01v8", N, L, 1, "sd_4", "sd_3", "vss", "vss", "unit inverter"),
     ("M50", "pfet_01v8", P, L, 1, "sd_4", "sd_3", "vddp", "vddp", "unit inverter"),
     ("M51", "nfet_01v8", N, L, 1, "sae_n", "sae", "vss", "vss", "unit inverter"),
     ("M52", "pfet_01v8", P, L, 1, "sae_n", "sae", "vddp", "vddp", "unit inverter"),
-    ("M53", "nfet_01v8", N, 0.7, 1, "rt_1", "sd_4", "rt_1n", "vss", "long L, 3.7 ns after sae at ss_cold"),
+    ("M53", "nfet_01v8", N, LR, 1, "rt_1", "sd_4", "rt_1n", "vss", "long L, aims at 1.5 ns after sae at ss_cold"),
     ("M54", "nfet_01v8", 0.84, L, 1, "rt_1n", "sae", "vss", "vss", "stack"),
-    ("M55", "pfet_01v8", P, 0.7, 1, "rt_1", "sd_4", "vddp", "vddp", "long L adds delay"),
+    ("M55", "pfet_01v8", P, LR, 1, "rt_1", "sd_4", "vddp", "vddp", "long L adds delay"),
     ("M56", "pfet_01v8", P, L, 1, "rt_1", "sae", "vddp", "vddp", "fast clear"),
-    ("M57", "nfet_01v8", N, 0.7, 1, "rt_2", "rt_1", "vss", "vss", "long L adds delay"),
+    ("M57", "nfet_01v8", N, LR, 1, "rt_2", "rt_1", "vss", "vss", "long L adds delay"),
     ("M58", "nfet_01v8", N, L, 1, "rt_2", "sae_n", "vss", "vss", "fast clear"),
-    ("M59", "pfet_01v8", 1.68, 0.7, 1, "rt_2p", "rt_1", "vddp", "vddp", "long L adds delay"),
+    ("M59", "pfet_01v8", 1.68, LR, 1, "rt_2p", "rt_1", "vddp", "vddp", "long L adds delay"),
     ("M60", "pfet_01v8", 1.68, L, 1, "rt_2", "sae_n", "rt_2p", "vddp", "stack"),
-    ("M61", "nfet_01v8", N, 0.7, 1, "rt_3", "rt_2", "rt_3n", "vss", "long L adds delay"),
+    ("M61", "nfet_01v8", N, LR, 1, "rt_3", "rt_2", "rt_3n", "vss", "long L adds delay"),
     ("M62", "nfet_01v8", 0.84, L, 1, "rt_3n", "sae", "vss", "vss", "stack"),
-    ("M63", "pfet_01v8", P, 0.7, 1, "rt_3", "rt_2", "vddp", "vddp", "long L adds delay"),
+    ("M63", "pfet_01v8", P, LR, 1, "rt_3", "rt_2", "vddp", "vddp", "long L adds delay"),
     ("M64", "pfet_01v8", P, L, 1, "rt_3", "sae", "vddp", "vddp", "fast clear"),
-    ("M65", "nfet_01v8", N, 0.7, 1, "rt_4", "rt_3", "vss", "vss", "long L adds delay"),
+    ("M65", "nfet_01v8", N, LR, 1, "rt_4", "rt_3", "vss", "vss", "long L adds delay"),
     ("M66", "nfet_01v8", N, L, 1, "rt_4", "sae_n", "vss", "vss", "fast clear"),
-    ("M67", "pfet_01v8", 1.68, 0.7, 1, "rt_4p", "rt_3", "vddp", "vddp", "long L adds delay"),
+    ("M67", "pfet_01v8", 1.68, LR, 1, "rt_4p", "rt_3", "vddp", "vddp", "long L adds delay"),
     ("M68", "pfet_01v8", 1.68, L, 1, "rt_4", "sae_n", "rt_4p", "vddp", "stack"),
 
     # restore line drivers, 16 columns
