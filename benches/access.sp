@@ -12,6 +12,8 @@ vvdda vdda_src 0 {vdd}
 rvdda vdda_src vdda 1
 vvddp vddp_src 0 {vdd}
 rvddp vddp_src vddp 1
+vvddc vddc_src 0 {vdd}
+rvddc vddc_src vddc 1
 
 * clock and reset
 vclk clk_src 0 pulse(0 {vdd} 0.0n 0.2n 0.2n 9.8n 20.0n)
@@ -97,7 +99,7 @@ cdin0 din0 0 5f
 
 * macro
 xdut clk rst_n ce we addr3 addr2 addr1 addr0 din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0
-+ dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vdda vddp 0 sram16x16
++ dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vdda vddp vddc 0 sram16x16
 
 * output loads, one kit inverter each on a supply of their own
 vload vload 0 {vdd}

@@ -50,7 +50,7 @@ def deck(title, name, max_step_ps, saves, gates=False):
         lines += [".include ../spice/sram16x16.sp", '.model sram_ctrl_rtl d_cosim simulation="$ROOT/build/rtl/sram_ctrl_cosim.so" delay=10p', ""]
 
     lines += ["* supplies ramped from 0 V" if ramp_ns else "* supplies, settled at the operating point"]
-    for supply in ("vdda", "vddp"):
+    for supply in ("vdda", "vddp", "vddc") if gates else ("vdda", "vddp"):
         level = f"pwl(0 0 {ramp_ns}n {{vdd}})" if ramp_ns else "{vdd}"
         lines += [f"v{supply} {supply}_src 0 {level}", f"r{supply} {supply}_src {supply} 1"]
     lines += [""]
@@ -72,7 +72,8 @@ def deck(title, name, max_step_ps, saves, gates=False):
 
     outputs = " ".join(f"dout{bit}" for bit in reversed(range(pattern.BITS)))
     inputs = " ".join(f"din{bit}" for bit in reversed(range(pattern.BITS)))
-    lines += ["* macro", f"xdut clk rst_n ce we addr3 addr2 addr1 addr0 {inputs}", f"+ {outputs} vdda vddp 0 sram16x16", ""]
+    supplies = "vdda vddp vddc" if gates else "vdda vddp"
+    lines += ["* macro", f"xdut clk rst_n ce we addr3 addr2 addr1 addr0 {inputs}", f"+ {outputs} {supplies} 0 sram16x16", ""]
     lines += ["* output loads, one kit inverter each on a supply of their own"]
     lines += ["vload vload 0 {vdd}"]
     lines += [f"xload{bit} dout{bit} 0 0 vload vload load{bit} sky130_fd_sc_hd__inv_1" for bit in range(pattern.BITS)] + [""]
