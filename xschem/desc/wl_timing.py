@@ -85,7 +85,7 @@ DEVICES = [
     ("M50", "pfet_01v8", P, L, 1, "sd_4", "sd_3", "vddp", "vddp", "unit inverter"),
     ("M51", "nfet_01v8", N, L, 1, "sae_n", "sae", "vss", "vss", "unit inverter"),
     ("M52", "pfet_01v8", P, L, 1, "sae_n", "sae", "vddp", "vddp", "unit inverter"),
-    ("M53", "nfet_01v8", N, LR, 1, "rt_1", "sd_4", "rt_1n", "vss", "long L, aims at 1.5 ns after sae at ss_cold"),
+    ("M53", "nfet_01v8", N, LR, 1, "rt_1", "sd_4", "rt_1n", "vss", "long L, rs 1.4 ns after sae at ss_cold"),
     ("M54", "nfet_01v8", 0.84, L, 1, "rt_1n", "sae", "vss", "vss", "stack"),
     ("M55", "pfet_01v8", P, LR, 1, "rt_1", "sd_4", "vddp", "vddp", "long L adds delay"),
     ("M56", "pfet_01v8", P, L, 1, "rt_1", "sae", "vddp", "vddp", "fast clear"),
