@@ -5,14 +5,15 @@
 
 * Typed out by benches/gen_benches.py; edit the generator, not this file.
 
-.include ../spice/sram16x16.sp
-.model sram_ctrl_rtl d_cosim simulation="$ROOT/build/rtl/sram_ctrl_cosim.so" delay=10p
+.include ../spice/sram16x16_gates.sp
 
 * supplies, settled at the operating point
 vvdda vdda_src 0 {vdd}
 rvdda vdda_src vdda 1
 vvddp vddp_src 0 {vdd}
 rvddp vddp_src vddp 1
+vvddc vddc_src 0 {vdd}
+rvddc vddc_src vddc 1
 
 * clock and reset
 vclk clk_src 0 pulse(0 {vdd} 0.0n 0.2n 0.2n 9.8n 20.0n)
@@ -98,7 +99,7 @@ cdin0 din0 0 5f
 
 * macro
 xdut clk rst_n ce we addr3 addr2 addr1 addr0 din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0
-+ dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vdda vddp 0 sram16x16
++ dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vdda vddp vddc 0 sram16x16
 
 * output loads, one kit inverter each on a supply of their own
 vload vload 0 {vdd}
@@ -120,12 +121,12 @@ xload14 dout14 0 0 vload vload load14 sky130_fd_sc_hd__inv_1
 xload15 dout15 0 0 vload vload load15 sky130_fd_sc_hd__inv_1
 
 .control
-save v(clk) v(xdut.xcore.vbl) v(xdut.xcore.sae) v(xdut.xcore.xcol0.xsense.set_b) v(xdut.xcore.xcol0.xsense.rst_b) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+save v(clk) v(xdut.xcore.vbl) v(xdut.xcore.sae) v(xdut.xcore.xcol0.set_b) v(xdut.xcore.xcol0.rst_b) v(xdut.wl_en) v(xdut.a0) v(xdut.a1) v(xdut.a2) v(xdut.a3) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 tran 1n 160.0n 0 20p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata access.txt v(clk) v(xdut.xcore.vbl) v(xdut.xcore.sae) v(xdut.xcore.xcol0.xsense.set_b) v(xdut.xcore.xcol0.xsense.rst_b) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+wrdata access.txt v(clk) v(xdut.xcore.vbl) v(xdut.xcore.sae) v(xdut.xcore.xcol0.set_b) v(xdut.xcore.xcol0.rst_b) v(xdut.wl_en) v(xdut.a0) v(xdut.a1) v(xdut.a2) v(xdut.a3) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 rusage all
 .endc
 

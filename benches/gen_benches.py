@@ -39,15 +39,18 @@ def pwl(name, levels, start_ns):
     return source + [f"r{name} {name}_src {name} {SOURCE_OHM}", f"c{name} {name} 0 {PIN_FF}f"]
 
 
-def deck(title, name, max_step_ps, saves):
+def deck(title, name, max_step_ps, saves, gates=False):
     cycles, start_ns, ramp_ns, reset_ns = pattern.BENCHES[name]
     stop_ns = pattern.edge(start_ns, len(cycles))
     lines = [f"* {name}  {title}"] + banner(f"{name}.sp", title)
     lines += ["* Typed out by benches/gen_benches.py; edit the generator, not this file.", ""]
-    lines += [".include ../spice/sram16x16.sp", '.model sram_ctrl_rtl d_cosim simulation="$ROOT/build/rtl/sram_ctrl_cosim.so" delay=10p', ""]
+    if gates:
+        lines += [".include ../spice/sram16x16_gates.sp", ""]
+    else:
+        lines += [".include ../spice/sram16x16.sp", '.model sram_ctrl_rtl d_cosim simulation="$ROOT/build/rtl/sram_ctrl_cosim.so" delay=10p', ""]
 
     lines += ["* supplies ramped from 0 V" if ramp_ns else "* supplies, settled at the operating point"]
-    for supply in ("vdda", "vddp"):
+    for supply in ("vdda", "vddp", "vddc") if gates else ("vdda", "vddp"):
         level = f"pwl(0 0 {ramp_ns}n {{vdd}})" if ramp_ns else "{vdd}"
         lines += [f"v{supply} {supply}_src 0 {level}", f"r{supply} {supply}_src {supply} 1"]
     lines += [""]
@@ -69,7 +72,8 @@ def deck(title, name, max_step_ps, saves):
 
     outputs = " ".join(f"dout{bit}" for bit in reversed(range(pattern.BITS)))
     inputs = " ".join(f"din{bit}" for bit in reversed(range(pattern.BITS)))
-    lines += ["* macro", f"xdut clk rst_n ce we addr3 addr2 addr1 addr0 {inputs}", f"+ {outputs} vdda vddp 0 sram16x16", ""]
+    supplies = "vdda vddp vddc" if gates else "vdda vddp"
+    lines += ["* macro", f"xdut clk rst_n ce we addr3 addr2 addr1 addr0 {inputs}", f"+ {outputs} {supplies} 0 sram16x16", ""]
     lines += ["* output loads, one kit inverter each on a supply of their own"]
     lines += ["vload vload 0 {vdd}"]
     lines += [f"xload{bit} dout{bit} 0 0 vload vload load{bit} sky130_fd_sc_hd__inv_1" for bit in range(pattern.BITS)] + [""]
@@ -84,12 +88,13 @@ def main():
     clock = ["v(clk)"]
     core = ["v(xdut.xcore.vbl)", "v(xdut.xcore.sae)"]
     supplies = ["i(vvdda)", "i(vvddp)"]
-    sense = ["v(xdut.xcore.xcol0.xsense.set_b)", "v(xdut.xcore.xcol0.xsense.rst_b)"]
+    sense = ["v(xdut.xcore.xcol0.set_b)", "v(xdut.xcore.xcol0.rst_b)"]
+    controller = ["v(xdut.wl_en)"] + [f"v(xdut.a{bit})" for bit in range(4)]
     pairs = [f"v(xdut.xcore.xcol{bit}.{node})" for bit in range(pattern.BITS) for node in ("bl", "blb", "sa_bl", "sa_blb")]
     decks = {
         "macro": deck("power-up, checkerboard and inverse at 50 MHz", "macro", 150, clock + core + douts + pairs),
-        "access": deck("clock to output over reads that flip every bit", "access", 20, clock + core + sense + douts),
-        "read_current": deck("supply current in back-to-back reads", "read_current", 50, clock + supplies),
+        "access": deck("clock to output over reads that flip every bit", "access", 20, clock + core + sense + controller + douts, gates=True),
+        "read_current": deck("supply current in back-to-back reads", "read_current", 50, clock + supplies, gates=True),
         "standby": deck("array supply current when idle", "standby", 100, clock + ["i(vvdda)"]),
     }
     for name, text in decks.items():
