@@ -22,9 +22,16 @@ SCHEMATICS  := $(CELLS:%=xschem/%.sch)
 NETLISTS    := $(CELLS:%=$(BUILD)/xschem/%.spice)
 PLAIN       := $(CELLS:%=$(BUILD)/plain/%.spice)
 
-.PHONY: all netlists schematics benches rtl test bench signoff check crossings clean
+.PHONY: all deps netlists schematics benches rtl test bench signoff check crossings clean
 
-all: netlists rtl
+all: deps netlists rtl
+
+# Packages and tools every bench needs, checked as continuous integration does
+deps:
+	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
+	    $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	@for tool in ngspice xschem yosys signoff; do \
+	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 # ------------------------------------------------------------------------------
 # Schematics and netlists

@@ -152,3 +152,81 @@ below with its cause and its fix. Figures come from schematic simulations.
 2. With ngspice's default sparse solver the macro bench ran for more than 15
    CPU minutes at tt. KLU is selected for every run of the configuration,
    which halved the time of a 180 ns section of the macro bench.
+
+7 Read path repairs
+===================
+
+1. The registered wl_en took 1.07 ns from the clock pin at ss_cold in the
+   gate-level controller, because a flop's clock-to-output and two gates lay
+   on the path. wl_en is now the clock gated by a latch that captures ce in
+   the low phase, which gives 0.205 ns. The kit's clock-gate cell has no
+   reset, so a reset pulse in the access phase would reopen the row with the
+   address cleared, and the gate is a reset latch and an AND instead.
+2. Yosys turned the reset latch into a plain latch with its gate and data
+   decoded from rst_n, and merged pre_b with wl_en behind a buffer. The RTL
+   names the kit cells when it is synthesised, with one AND for each output.
+3. With the controller on vddp, the read current bench counted about 19 uA of
+   controller current, which the specification's row leaves out. The
+   gate-level controller now has a supply of its own in the timing benches.
+4. Benches that saved a sense-amplifier port by its inner name stopped with
+   "no such vector" only at the end of a run, because ngspice names a port's
+   node after the parent's net. The saves use the column's net names.
+5. At ss_cold the lvt input pair is near threshold. A decision took 2 ns or
+   more once the gates fell to 0.55 V, and a 6/0.5 device carries 0.05 uA at
+   a 0.45 V gate, so no size resolves there. The read keeps the high-side
+   input near VBL instead, and the pair became 10/0.3, the fastest shape of
+   3 um2.
+6. The reset devices on the StrongARM's inner nodes let the input pair pull
+   both of them down before the latch could turn on. They were removed, and
+   the inner nodes now precharge through the latch nfets, from the same level
+   in every read within 3 mV.
+7. As the tail turned on, the input channels pulled the sense nodes down by
+   80 to 100 mV at ss_cold. Gate capacitors from sae onto the inputs (lvt
+   3/0.5) return part of that charge, and a 60 mV read at 0.7 V resolves in
+   0.29 ns instead of 0.44 ns.
+8. Read switches of 4 um gave 11.6 mV of offset sigma at ss_cold, because
+   mismatch of a near-threshold switch turns the StrongARM's input charge into
+   offset. 6 um switches with the sae capacitors gave 6.35 mV.
+9. With the restore enable devices on the pair side, their inner nodes kept
+   the previous read's levels and were shared onto the pair when rs rose,
+   85 mV toward the old data at ss_cold. The enable devices now sit at the
+   rails and the decision devices on the pair.
+10. 16 um read switches, or sense nodes restored to full rail, left the column
+    pushing 6 to 8 fC into VBL per read and a residue of 41 to 57 mV at
+    ss_cold. Balanced 6 um switches that open when rs rises cut this to 1 to
+    2.4 fC and 8.3 mV.
+11. A faster wordline enable did not bring sae earlier, because sae is timed
+    by the replica row from the replica output. It widened the bitline signal
+    from about 100 to 140 mV and lowered the StrongARM's common mode, so
+    access at ss_cold went from 4.42 to 4.48 ns with the earlier StrongARM.
+12. rd_en can fall before the replica output at the end of a read, and the
+    wordline cut, taken from sae_b alone, then reopened the row for about
+    0.6 ns at ss_cold. The cut is now held by a set-reset gate until the
+    replica output falls.
+
+8 Equalization and VBL
+======================
+
+1. The StrongARM reset lifted the high sense node and its bitline to 1.85 V
+   at ss_cold, and the pair then settled near 0.92 V, which an nfet switch
+   with 0.75 V of gate drive drains slowly. The equalizer and precharge
+   switches became nfet_01v8_lvt at L = 0.5, which at ss_cold carries about
+   four times the current of L = 0.15 at the same width.
+2. The precharge turn-off lagged pre by the long-channel inverter, and the
+   write drivers and the opening row pulled VBL down by 120 mV at sf_hot
+   through switches still on. pd_b now rises through a strong pfet, so only
+   the turn-on of precharge is delayed.
+3. Every access left charge on each pair, 14 to 26 fC at ss_cold and sf_hot,
+   and the reference moved 75 mV when it sank 5 uA at ss_cold. Each bitline
+   got a charge bucket, a MOS capacitor emptied to ground in the access phase
+   and shared with the bitline in the restore phase, and the follower and
+   bleeder were doubled.
+4. Buckets emptied only in reads looked right while the late precharge
+   turn-off still drained VBL into the write drivers. Once that was mended,
+   writes left charge of their own, and the buckets are emptied in every
+   access.
+5. With the repaired sense path the reads no longer push charge into VBL at
+   ss_cold, so the buckets sized for the earlier column pulled VBL 42 mV low
+   after back-to-back reads there, while writes left it 8 mV high. Without
+   buckets the writes pushed it 77 mV high. No single bucket size holds both
+   within 30 mV, and the row vbl_restore stays open.

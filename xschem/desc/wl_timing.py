@@ -64,11 +64,25 @@ DEVICES = [
     ("M35", "nfet_01v8", 8.0, L, 4, "sae", "sae_1", "vss", "vss", "16 sense amplifiers, 0.12 ns edge at ss_cold"),
     ("M36", "pfet_01v8", 16.0, L, 8, "sae", "sae_1", "vddp", "vddp", "16 sense amplifiers, 0.12 ns edge at ss_cold"),
 
-    # wordline cut in reads, wle = rep and not sae
-    ("M37", "nfet_01v8", 1.68, L, 1, "wle_b", "rep", "wg", "vss", "4x, drives the wle driver"),
-    ("M38", "nfet_01v8", 1.68, L, 1, "wg", "sae_b", "vss", "vss", "4x, drives the wle driver"),
+    # wordline cut in reads, wle = rep and not sae and not cut
+    ("M37", "nfet_01v8", 2.52, L, 1, "wle_b", "rep", "wg", "vss", "6x for the stack of three"),
+    ("M38", "nfet_01v8", 2.52, L, 1, "wg", "sae_b", "wg2", "vss", "6x for the stack of three"),
+    ("M77", "nfet_01v8", 2.52, L, 1, "wg2", "cut_b", "vss", "vss", "6x for the stack of three"),
     ("M39", "pfet_01v8", 1.68, L, 1, "wle_b", "rep", "vddp", "vddp", "2x pull-up"),
     ("M40", "pfet_01v8", 1.68, L, 1, "wle_b", "sae_b", "vddp", "vddp", "2x pull-up"),
+    ("M78", "pfet_01v8", 1.68, L, 1, "wle_b", "cut_b", "vddp", "vddp", "2x pull-up"),
+
+    # cut held until rep falls
+    # rd_en can fall before rep at the end of a read, and sae_b alone would
+    # then reopen the row for a few hundred ps. cut = sae or (cut and rep).
+    ("M79", "nfet_01v8", N, L, 1, "cut_b", "sae_i", "vss", "vss", "unit, sets the cut"),
+    ("M80", "nfet_01v8", 0.84, L, 1, "cut_b", "cut", "hn", "vss", "2x for the stack"),
+    ("M81", "nfet_01v8", 0.84, L, 1, "hn", "rep", "vss", "vss", "2x for the stack"),
+    ("M82", "pfet_01v8", 1.68, L, 1, "hp", "cut", "vddp", "vddp", "2x for the stack"),
+    ("M83", "pfet_01v8", 1.68, L, 1, "hp", "rep", "vddp", "vddp", "2x for the stack"),
+    ("M84", "pfet_01v8", 1.68, L, 1, "cut_b", "sae_i", "hp", "vddp", "2x for the stack"),
+    ("M85", "nfet_01v8", N, L, 1, "cut", "cut_b", "vss", "vss", "unit inverter"),
+    ("M86", "pfet_01v8", P, L, 1, "cut", "cut_b", "vddp", "vddp", "unit inverter"),
 
     # wle driver, 16 NAND3 inputs
     ("M41", "nfet_01v8", 4.0, L, 2, "wle", "wle_b", "vss", "vss", "about 50 fF of wle line, fast edge"),
