@@ -79,7 +79,7 @@ covers it. Severity is that of the failing case had it gone unfixed.
        machine and a 120-minute limit.
      - An explicit maximum step in every transient, 15 CPU minutes for the
        macro bench, 180 CPU minutes for the whole run.
-     - Section 2 of this document
+     - Section 3 of this document
    * - R9
      - none
      - Kind models judges neither DRC and LVS of the column nor the
@@ -114,7 +114,109 @@ covers it. Severity is that of the failing case had it gone unfixed.
      - function at every corner; the flow's bound is listed in
        signoff/pending
 
-2 Simulation time
+2 Findings on the first cut and the revised plan
+================================================
+
+The first transistor-level cut and the revised plan were read once more.
+Each finding is listed in the following table with its fix and the row or
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R10
+     - high
+     - At ss_cold the restore phase left 45 to 55 mV between the bitlines and
+       100 to 120 mV between the sense nodes, always against the next read of
+       opposite data.
+     - Equalizer and precharge switches of nfet_01v8_lvt at L = 0.5 with
+       their bulks at vss, and an equalizer and precharge to VBL for the
+       sense nodes.
+     - Row pair_residue (macro bench, every corner)
+   * - R11
+     - high
+     - Access read 6.50 ns at ss_cold, 2.28 ns of it one fixed bridge delay
+       and 1.69 ns the StrongARM with its inputs at 0.64 and 0.45 V.
+     - The timing benches simulate the gate-level controller, wl_en is the
+       clock gated by a reset latch, the read switches stay closed while the
+       StrongARM integrates, the row is cut at sae and the StrongARM was
+       resized.
+     - access_time at every corner; sense_resolution (stretch)
+   * - R12
+     - high
+     - Each of the 16 columns held its own sae and restore chains, which drew
+       about 100 uA in back-to-back reads.
+     - One sae chain and one restore pulse chain in wl_timing, buffered to
+       the columns.
+     - read_current, printed for vdda and vddp apart
+   * - R13
+     - medium
+     - VBL rose about 10 mV per read at tt, because the switches left net
+       positive charge on every pair.
+     - Balanced read switches that open at rs, a faster precharge turn-off,
+       charge buckets on the bitlines and a stronger follower.
+     - Row vbl_restore (macro bench, every corner), still open
+   * - R14
+     - medium
+     - The cell read 0.867 times its own full-rail margin at ss_cold.
+     - Three sizings were tried and recorded under doc/attempts (snm_gain 1
+       to 3). None reached 1.3, and the first-cut cell is kept.
+     - snm_gain (stretch), read_snm, write_trip
+   * - R15
+     - medium
+     - Eight macro-level runs of about 3 GB each nearly filled the memory,
+       and the kernel killed three.
+     - The Makefile gives signoff run a -j from the available memory and a
+       3.5 GB peak for each run.
+     - Section 3 of this document
+   * - R16
+     - low
+     - Every leaf schematic is a row of symbols joined by labels.
+     - Left for the later work on drawn schematics.
+     - Not covered yet
+   * - R17
+     - high
+     - A p-well at VBL would be forward-biased by VDD/2 whenever a bitline is
+       driven to ground.
+     - Every switch keeps its bulk at vss, and the residue is met by width,
+       length and timing.
+     - pair_residue, vbl_restore, function
+   * - R18
+     - medium
+     - Equalizing while sae is still high would share the input channels'
+       charge onto the pair.
+     - Precharge waits for a delayed sae, so equalization starts after the
+       StrongARM's tail is off.
+     - vbl_restore, pair_residue
+   * - R19
+     - high
+     - Sense nodes isolated at sae lose most of the signal to the tail's
+       channel charge, and a restore that follows q writes old data back into
+       an undecided column.
+     - The read switches stay closed through integration, and the restore
+       drivers take set_b and rst_b, both high until a decision.
+     - access_time, function; the one-column bench benches/sense_cycle.sp
+       with a read whose restore pulse comes before the decision
+   * - R20
+     - medium
+     - The supply budget did not account for the chains' column loads and the
+       full-rail restore of the sense nodes.
+     - Sense nodes left out of the full-rail restore, the controller on a
+       supply of its own in the timing benches.
+     - read_current
+   * - R21
+     - none
+     - A two-core machine with 7 to 8 GB would fit one macro run at a time.
+     - No change, because every machine of this project has at least 24 GiB.
+     - The memory column of section 3
+
+3 Simulation time
 =================
 
 The CPU time of each bench was taken from one whole run of `make check` on a
@@ -172,7 +274,7 @@ The whole run took 17 min 53 s of wall time and 116.8 CPU minutes of user
 time by the shell's `time`, against 180 CPU minutes (R8). The planted logic
 fault reruns only the controller bench and adds about 2 s.
 
-3 Runs not made
+4 Runs not made
 ===============
 
 The crossings of the specification's ranges (slow and cold, fast and hot at

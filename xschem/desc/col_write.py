@@ -69,6 +69,17 @@ DEVICES = [
     ("MBN4", "nfet_01v8",     1.50, 0.15, 1, "blb",    "s",       "blb_d",  "vss",  "blb low after a one, matches MBP3"),
     ("MBN3", "nfet_01v8",     1.00, 0.15, 1, "blb_d",  "rs",      "vss",    "vss",  "restore enable"),
 
+    # write charge buckets
+    # A write leaves more charge on the pair than a read, so the bitline
+    # buckets in bl_precharge take the read share and these the rest. Each is
+    # emptied while we_en is high and shared with its bitline once pre rises.
+    ("MWC1", "nfet_01v8_lvt", 0.84, 0.50, 1, "bl",     "pre",     "bl_wb",  "vss",  "connect in the restore phase"),
+    ("MWR1", "nfet_01v8",     0.42, 0.15, 1, "bl_wb",  "we_en",   "vss",    "vss",  "empties the bucket in writes"),
+    ("MWK1", "nfet_01v8_lvt", 1.28, 0.80, 1, "bl_wb",  "vddp",    "bl_wb",  "vss",  "about 8 fF of gate"),
+    ("MWC2", "nfet_01v8_lvt", 0.84, 0.50, 1, "blb",    "pre",     "blb_wb", "vss",  "matches MWC1"),
+    ("MWR2", "nfet_01v8",     0.42, 0.15, 1, "blb_wb", "we_en",   "vss",    "vss",  "matches MWR1"),
+    ("MWK2", "nfet_01v8_lvt", 1.28, 0.80, 1, "blb_wb", "vddp",    "blb_wb", "vss",  "matches MWK1"),
+
     # sense-node equalizer and precharge to VBL
     ("MEN1", "nfet_01v8_lvt", 2.00, 0.50, 1, "sa_bl",  "pre",     "sa_blb", "vss",  "L = 0.5 conducts best at VDD/2"),
     ("MEN2", "nfet_01v8_lvt", 2.00, 0.50, 1, "sa_bl",  "pre",     "vbl",    "vss",  "pulls sa_bl to VBL"),

@@ -8,10 +8,14 @@ holds the VBL rail, a StrongARM latch with an nfet_01v8_lvt input pair senses
 at the 0.75 V common mode, and a SystemVerilog controller sequences the core
 on the two phases of a 50 MHz clock.
 
-The leaf cells are xschem schematics, the upper levels are SPICE, and the
-controller is co-simulated in ngspice through d_cosim and Verilator. This is a
-first cut on transistors. The column is not drawn yet, so every figure below
-comes from schematic netlists.
+The leaf cells are xschem schematics and the upper levels are SPICE. The
+controller is synthesised onto sky130_fd_sc_hd by Yosys, and the timing
+benches (access, read_current) simulate that gate-level netlist as the kit's
+transistor-level cells, so the read path is transistors from the clock pin to
+dout. The function benches co-simulate the controller's RTL in ngspice through
+d_cosim and Verilator, with bridge delays taken from the gate-level run at
+ss_cold. The column is not drawn yet, so every figure below comes from
+schematic netlists.
 
 ## 1 Block diagram
 
@@ -91,14 +95,16 @@ spelled bit by bit, most significant bit first (addr3 to addr0).
 | vddp | supply | periphery |
 | vss | supply | ground |
 
-The block ports are those of the plan, with one change. col_write also
-takes the sense amplifier's output q, because late in every read it drives
-the pair, and through the read switches the sense amplifier inputs, back to
-full rail from q. Equalization then returns the pair to half the supply, so
-the reference supplies no read residue. The read switches open only in
-writes. Inside sram_core the precharge enable is a kit NOR4 of pre_b, the
-buffered we_en, wle and a delayed sae, so that precharge never overlaps a
-driven bitline, an open row or a read restore.
+The block ports are those of the plan. The StrongARM's two outputs (set_b,
+rst_b) leave sense_amp for col_write, whose restore drivers take the pair to
+full rail once the restore pulse rs rises. Both outputs stay high until the
+StrongARM decides, so a column that has not resolved drives nothing. The read
+switches stay closed while the StrongARM integrates and open when rs rises, so
+the sense nodes are left out of the full-rail restore and have an equalizer
+and precharge to VBL of their own. The sae chain and the restore pulse chain
+exist once, in wl_timing. Inside sram_core the precharge enable is a kit NOR4
+of pre_b, the buffered we_en, wle and a delayed sae, so that precharge never
+overlaps a driven bitline, an open row or a read restore.
 
 ## 4 Getting started
 
@@ -117,8 +123,9 @@ minutes in all.
 ## 5 Tools
 
 The project needs these tools on PATH: `signoff` (the sign-off), ngspice 45
-with KLU and d_cosim, xschem, Verilator, Python 3 with numpy, scipy and pytest,
-and the SKY130 PDK under `$PDK_ROOT`. `signoff run` prints its verdict on its
+with KLU and d_cosim, xschem, Yosys, Verilator, Python 3 with numpy, scipy and
+pytest, and the SKY130 PDK under `$PDK_ROOT`. `make` checks the tools and
+installs the Python packages where they are missing. `signoff run` prints its verdict on its
 last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on signoff/pending.
 
@@ -129,8 +136,8 @@ The folders follow the views of the macro.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics, typed out by schgen.py from the device tables in desc/ |
-| spice/ | upper levels, typed out by gen_netlists.py, and the controller bridges |
-| rtl/ | sram_ctrl and its co-simulation wrapper |
+| spice/ | upper levels, typed out by gen_netlists.py, the controller bridges and the gate-level top |
+| rtl/ | sram_ctrl, its co-simulation wrapper, the Yosys script and the gate-level netlist writer |
 | benches/ | ngspice decks, macro-level ones typed out by gen_benches.py |
 | model/ | SNM extractor, waveform measurements and the cycle schedules |
 | signoff/ | configuration, locked limits and the list of open items |
