@@ -225,8 +225,12 @@ below with its cause and its fix. Figures come from schematic simulations.
    turn-off still drained VBL into the write drivers. Once that was mended,
    writes left charge of their own, and the buckets are emptied in every
    access.
-5. With the repaired sense path the reads no longer push charge into VBL at
-   ss_cold, so the buckets sized for the earlier column pulled VBL 42 mV low
-   after back-to-back reads there, while writes left it 8 mV high. Without
-   buckets the writes pushed it 77 mV high. No single bucket size holds both
-   within 30 mV, and the row vbl_restore stays open.
+5. With the repaired sense path the reads no longer pushed charge into VBL
+   at ss_cold, so buckets sized for the earlier column pulled VBL 42 mV low
+   after back-to-back reads, while writes left it 8 mV high. Without buckets
+   the writes pushed it 77 mV high, and with half-size buckets in every
+   access writes ended 40 mV high at ss_cold and 49 mV high at sf_hot. The
+   bitline buckets now take only the read share, a quarter of their first
+   size, and col_write holds write-only buckets for the rest, emptied while
+   we_en is high. VBL then ended every restore phase within 13, 24, 18 and
+   12 mV of VDD/2 at ss_cold, sf_hot, tt and fs_cold (macro bench, schematic).
