@@ -230,7 +230,13 @@ below with its cause and its fix. Figures come from schematic simulations.
    after back-to-back reads, while writes left it 8 mV high. Without buckets
    the writes pushed it 77 mV high, and with half-size buckets in every
    access writes ended 40 mV high at ss_cold and 49 mV high at sf_hot. The
-   bitline buckets now take only the read share, a quarter of their first
-   size, and col_write holds write-only buckets for the rest, emptied while
-   we_en is high. VBL then ended every restore phase within 13, 24, 18 and
-   12 mV of VDD/2 at ss_cold, sf_hot, tt and fs_cold (macro bench, schematic).
+   bitline buckets now take only the read share and col_write holds
+   write-only buckets for the rest, emptied while we_en is high.
+6. The long-channel switches, the read-switch gates and the sae capacitors
+   took the read current to 357 uA at tt, over the specification's 350 uA,
+   about 120 uA of it in the gate charge of the pre and pd lines. The
+   precharge switches to VBL were halved to 2/0.5, because the equalizer
+   does most of the work, and the sae capacitors went to 2/0.5, which gave
+   340 uA. With the smaller switches the read share of the buckets was
+   raised to 0.6/0.8, and VBL ended every restore phase within 18, 14 and
+   25 mV of VDD/2 at ss_cold, sf_hot and ff_hot (macro bench, schematic).

@@ -274,15 +274,15 @@ The whole run took 17 min 53 s of wall time and 116.8 CPU minutes of user
 time by the shell's `time`, against 180 CPU minutes (R8). The planted logic
 fault reruns only the controller bench and adds about 2 s.
 
-4 Runs not made
-===============
+4 Step checks and runs not made
+===============================
 
-The crossings of the specification's ranges (slow and cold, fast and hot at
-low supply, passives against transistors) have not been run for each block,
-and are listed in signoff/pending. Outside sign-off, 40 mismatch samples of the
-cell at sf, -40 C and 1.5 V gave a lowest read SNM of 127 mV. The access bench
-has not been compared with a run at a 10 ps maximum step. One such run at tt
-and 1.5 V, outside sign-off, stopped at 50 ns with ngspice's "timestep too
-small" at the drain of a vbl_ref decoupling device, so the 20 ps step of the
-access bench and the 150 ps step of the macro bench are not yet shown to be
-within 2 % of a 10 ps run.
+The access bench was compared with a run at a 10 ps maximum step on the same
+deck at ss_cold, over its first read, before the StrongARM reached its final
+sizes. dout crossed half supply 3.7639 ns after the clock at the bench's
+20 ps step and 3.7635 ns at 10 ps, and sae and rs moved by less than 2 ps.
+The macro bench's 150 ps step has not been compared with a 10 ps run, which
+would take more than an hour of CPU, and stays listed in signoff/pending.
+
+The one-column bench benches/sense_cycle.sp runs at a 10 ps maximum step,
+because at 20 ps it stopped with "timestep too small" at sf_hot.

@@ -26,9 +26,9 @@ DEVICES = [
     ("MDP2",  "pfet_01v8",     1.68, 0.15, 1, "pd",          "pd_b",  "vdda",        "vdda", "drives the precharge gates"),
 
     # precharge to VBL
-    ("MPN1",  "nfet_01v8_lvt", 4.00, 0.50, 2, "bl",          "pd",    "vbl",         "vss",  "as MEQN, pulls bl to VBL"),
+    ("MPN1",  "nfet_01v8_lvt", 2.00, 0.50, 1, "bl",          "pd",    "vbl",         "vss",  "half of MEQN, trims the equalized pair to VBL"),
     ("MPP1",  "pfet_01v8",     0.50, 0.15, 1, "bl",          "pd_b",  "vbl",         "vdda", "helps at 1.95 V"),
-    ("MPN2",  "nfet_01v8_lvt", 4.00, 0.50, 2, "blb",         "pd",    "vbl",         "vss",  "matches MPN1"),
+    ("MPN2",  "nfet_01v8_lvt", 2.00, 0.50, 1, "blb",         "pd",    "vbl",         "vss",  "matches MPN1"),
     ("MPP2",  "pfet_01v8",     0.50, 0.15, 1, "blb",         "pd_b",  "vbl",         "vdda", "matches MPP1"),
 
     # charge buckets
@@ -41,10 +41,10 @@ DEVICES = [
     ("MCB1",  "nfet_01v8_lvt", 0.84, 0.50, 1, "bl_link",     "pd",    "bl_bucket",   "vss",  "connect, on last at the restore"),
     ("MRA1",  "nfet_01v8",     0.42, 0.15, 1, "bl_bucket",   "pre_b", "bl_reset",    "vss",  "reset, off first at the restore"),
     ("MRB1",  "nfet_01v8",     0.42, 0.15, 1, "bl_reset",    "pd_b",  "vss",         "vss",  "reset, waits for the connect"),
-    ("MCAP1", "nfet_01v8_lvt", 0.42, 0.80, 1, "bl_bucket",   "vdda",  "bl_bucket",   "vss",  "about 3 fF of gate, the read share"),
+    ("MCAP1", "nfet_01v8_lvt", 0.60, 0.80, 1, "bl_bucket",   "vdda",  "bl_bucket",   "vss",  "about 3 fF of gate, the read share"),
     ("MCA2",  "nfet_01v8_lvt", 0.84, 0.50, 1, "blb",         "pre",   "blb_link",    "vss",  "matches MCA1"),
     ("MCB2",  "nfet_01v8_lvt", 0.84, 0.50, 1, "blb_link",    "pd",    "blb_bucket",  "vss",  "matches MCB1"),
     ("MRA2",  "nfet_01v8",     0.42, 0.15, 1, "blb_bucket",  "pre_b", "blb_reset",   "vss",  "matches MRA1"),
     ("MRB2",  "nfet_01v8",     0.42, 0.15, 1, "blb_reset",   "pd_b",  "vss",         "vss",  "matches MRB1"),
-    ("MCAP2", "nfet_01v8_lvt", 0.42, 0.80, 1, "blb_bucket",  "vdda",  "blb_bucket",  "vss",  "matches MCAP1"),
+    ("MCAP2", "nfet_01v8_lvt", 0.60, 0.80, 1, "blb_bucket",  "vdda",  "blb_bucket",  "vss",  "matches MCAP1"),
 ]

@@ -38,8 +38,8 @@ DEVICES = [
     ("MR2",  "pfet_01v8",     0.42, 0.15, 1, "rst_b", "sae",    "vddp",  "vddp", "reset, minimum to load outputs little"),
 
     # input charge return
-    ("MC1",  "nfet_01v8_lvt", 3.00, 0.50, 1, "sa_bl", "sae",    "sa_bl", "vss",  "1.5 um2, returns the pair's channel charge"),
-    ("MC2",  "nfet_01v8_lvt", 3.00, 0.50, 1, "sa_blb", "sae",   "sa_blb", "vss", "matches MC1"),
+    ("MC1",  "nfet_01v8_lvt", 2.00, 0.50, 1, "sa_bl", "sae",    "sa_bl", "vss",  "1 um2, returns part of the pair's channel charge"),
+    ("MC2",  "nfet_01v8_lvt", 2.00, 0.50, 1, "sa_blb", "sae",   "sa_blb", "vss", "matches MC1"),
 
     # output inverters
     ("MSN",  "nfet_01v8",     0.42, 0.15, 1, "s",     "set_b",  "vss",   "vss",  "minimum, light load on set_b"),
