@@ -41,7 +41,7 @@ DEVICES = [
     ("MCB1",  "nfet_01v8_lvt", 0.84, 0.50, 1, "bl_link",     "pd",    "bl_bucket",   "vss",  "connect, on last at the restore"),
     ("MRA1",  "nfet_01v8",     0.42, 0.15, 1, "bl_bucket",   "pre_b", "bl_reset",    "vss",  "reset, off first at the restore"),
     ("MRB1",  "nfet_01v8",     0.42, 0.15, 1, "bl_reset",    "pd_b",  "vss",         "vss",  "reset, waits for the connect"),
-    ("MCAP1", "nfet_01v8_lvt", 0.60, 0.80, 1, "bl_bucket",   "vdda",  "bl_bucket",   "vss",  "about 3 fF of gate, the read share"),
+    ("MCAP1", "nfet_01v8_lvt", 0.60, 0.80, 1, "bl_bucket",   "vdda",  "bl_bucket",   "vss",  "about 4 fF of gate, the read share"),
     ("MCA2",  "nfet_01v8_lvt", 0.84, 0.50, 1, "blb",         "pre",   "blb_link",    "vss",  "matches MCA1"),
     ("MCB2",  "nfet_01v8_lvt", 0.84, 0.50, 1, "blb_link",    "pd",    "blb_bucket",  "vss",  "matches MCB1"),
     ("MRA2",  "nfet_01v8",     0.42, 0.15, 1, "blb_bucket",  "pre_b", "blb_reset",   "vss",  "matches MRA1"),

@@ -75,7 +75,7 @@ DEVICES = [
     # emptied while we_en is high and shared with its bitline once pre rises.
     ("MWC1", "nfet_01v8_lvt", 0.84, 0.50, 1, "bl",     "pre",     "bl_wb",  "vss",  "connect in the restore phase"),
     ("MWR1", "nfet_01v8",     0.42, 0.15, 1, "bl_wb",  "we_en",   "vss",    "vss",  "empties the bucket in writes"),
-    ("MWK1", "nfet_01v8_lvt", 1.28, 0.80, 1, "bl_wb",  "vddp",    "bl_wb",  "vss",  "about 8 fF of gate"),
+    ("MWK1", "nfet_01v8_lvt", 1.28, 0.80, 1, "bl_wb",  "vddp",    "bl_wb",  "vss",  "about 9 fF of gate"),
     ("MWC2", "nfet_01v8_lvt", 0.84, 0.50, 1, "blb",    "pre",     "blb_wb", "vss",  "matches MWC1"),
     ("MWR2", "nfet_01v8",     0.42, 0.15, 1, "blb_wb", "we_en",   "vss",    "vss",  "matches MWR1"),
     ("MWK2", "nfet_01v8_lvt", 1.28, 0.80, 1, "blb_wb", "vddp",    "blb_wb", "vss",  "matches MWK1"),
