@@ -274,8 +274,20 @@ The whole run took 17 min 53 s of wall time and 116.8 CPU minutes of user
 time by the shell's `time`, against 180 CPU minutes (R8). The planted logic
 fault reruns only the controller bench and adds about 2 s.
 
-4 Step checks and runs not made
-===============================
+4 Crossings, step checks and runs not made
+==========================================
+
+Each block's shortest bench (snm, sa_offset, sense_cycle, standby and the
+macro bench, which is the only bench of the decoder, wl_timing and vbl_ref)
+was run once on the schematic at six crossings of the specification's ranges
+by ``make crossings``: ss at -40 C and 1.5 V with typical and with low
+passives, ff at 125 C and 1.5 V with low passives, ff at 125 C and 1.95 V
+with high passives, sf at -40 C and fs at 125 C, both at 1.5 V. The record is
+runs/crossings.txt. Every row held at every crossing. The lowest read SNM,
+127.2 mV, and the lowest snm_gain, 0.579, were both at sf at -40 C, and the
+largest VBL error after a restore phase was 27.1 mV, at ff with high
+passives. At 1.4 V, outside the specification's range, the pair residue
+reached 21.4 mV at ss with typical passives, with no bit error.
 
 The access bench was compared with a run at a 10 ps maximum step on the same
 deck at ss_cold, over its first read, before the StrongARM reached its final
