@@ -138,7 +138,9 @@ run that covers it.
      - Equalizer and precharge switches of nfet_01v8_lvt at L = 0.5 with
        their bulks at vss, and an equalizer and precharge to VBL for the
        sense nodes.
-     - Row pair_residue (macro bench, every corner)
+     - Row pair_residue (macro bench, every corner): 0.25 mV worst, at
+       ss_cold, in the whole run of section 3, against 217.7 mV on the
+       first cut
    * - R11
      - high
      - Access read 6.50 ns at ss_cold, 2.28 ns of it one fixed bridge delay
@@ -147,21 +149,24 @@ run that covers it.
        clock gated by a reset latch, the read switches stay closed while the
        StrongARM integrates, the row is cut at sae and the StrongARM was
        resized.
-     - access_time at every corner; sense_resolution (stretch)
+     - access_time at every corner: 3.66 ns at ss_cold in the whole run
+       of section 3; sense_resolution (stretch), 0.97 ns at ss_cold
    * - R12
      - high
      - Each of the 16 columns held its own sae and restore chains, which drew
        about 100 uA in back-to-back reads.
      - One sae chain and one restore pulse chain in wl_timing, buffered to
        the columns.
-     - read_current, printed for vdda and vddp apart
+     - read_current, printed for vdda and vddp apart: 340.4 uA at tt
+       (58.5 and 281.9 uA) in the whole run of section 3
    * - R13
      - medium
      - VBL rose about 10 mV per read at tt, because the switches left net
        positive charge on every pair.
      - Balanced read switches that open at rs, a faster precharge turn-off,
        charge buckets on the bitlines and a stronger follower.
-     - Row vbl_restore (macro bench, every corner), still open
+     - Row vbl_restore (macro bench, every corner): 25.5 mV worst, at
+       ff_hot, and 8.4 mV at tt in the whole run of section 3
    * - R14
      - medium
      - The cell read 0.867 times its own full-rail margin at ss_cold.
@@ -201,8 +206,10 @@ run that covers it.
        an undecided column.
      - The read switches stay closed through integration, and the restore
        drivers take set_b and rst_b, both high until a decision.
-     - access_time, function; the one-column bench benches/sense_cycle.sp
-       with a read whose restore pulse comes before the decision
+     - access_time, function; row restore_hold on the one-column bench
+       benches/sense_cycle.sp, whose restore pulse comes before the decision
+       in one read: the pair moved at most 0.88 mV toward the previous data
+       (fs_cold) in the whole run of section 3
    * - R20
      - medium
      - The supply budget did not account for the chains' column loads and the
@@ -219,12 +226,14 @@ run that covers it.
 3 Simulation time
 =================
 
-The CPU time of each bench was taken from one whole run of `make check` on a
-clean clone, in which up to eight single-threaded runs shared eight cores.
-For the ngspice decks with `rusage` the figure is ngspice's own elapsed time
-of each run. For the snm and sa_offset samples it is the time between a run
-folder's deck and log, so it includes waiting for a core and bounds the CPU
-time from above. The following table lists them.
+The CPU time and peak memory of each bench were taken from one whole run of
+`.ci/run` on a clean clone of commit edc648b, in which `signoff run -j 6`
+shared eight cores. For the ngspice decks that end with `rusage all` the time
+is ngspice's own elapsed time of each run and the memory its "Maximum ngspice
+program size". The sa_offset and sense_cycle decks print no resource use, so
+their time is the gap between a run folder's deck and log, which includes
+waiting for a core, and their memory was not recorded in this run. The
+following table lists the benches.
 
 .. list-table::
    :header-rows: 1
@@ -233,46 +242,62 @@ time from above. The following table lists them.
      - Runs
      - Longest run
      - Total
+     - Peak memory
      - Budget
    * - macro
      - 6
-     - 729 s (ss_cold)
-     - 69.0 min
+     - 732 s (tt)
+     - 69.3 min
+     - 3014 MB
      - 15 CPU min a run, met
    * - access
      - 5
-     - 329 s (ss_cold)
-     - 25.5 min
-     - 5 CPU min a read, missed by 29 s
+     - 474 s (sf_hot)
+     - 39.0 min
+     - 3107 MB
+     - 5 CPU min a read, met (four reads, at most 119 s each)
    * - read_current
      - 1
-     - 202 s
-     - 3.4 min
+     - 250 s
+     - 4.2 min
+     - 3104 MB
      -
    * - standby
      - 1
-     - 71 s
-     - 1.2 min
+     - 91 s
+     - 1.5 min
+     - 3007 MB
      -
    * - snm
      - 500
-     - 1.3 s
-     - 7.0 min
+     - 0.9 s
+     - 4.3 min
+     - 32 MB
      - 2 s a sample, met
    * - sa_offset
      - 200
-     - 6.5 s
-     - 12.6 min
-     - 4 s a sample; one ss_cold sample run alone took 3.8 s
+     - 5.0 s
+     - 11.6 min
+     - not recorded
+     - 4 s a sample, missed by up to 1 s while waiting for a core
+   * - sense_cycle
+     - 5
+     - 18.5 s
+     - 1.3 min
+     - not recorded
+     -
    * - ctrl_sim
      - 1
      - about 1 s
      - under 0.1 min
+     - not recorded
      -
 
-The whole run took 17 min 53 s of wall time and 116.8 CPU minutes of user
-time by the shell's `time`, against 180 CPU minutes (R8). The planted logic
-fault reruns only the controller bench and adds about 2 s.
+The planted standby fault reran the standby bench once (82 s, 2943 MB), and
+the planted logic fault reran the controller bench. The whole run took 27 min
+1 s of wall time and 133.3 CPU minutes of user time by the shell's `time`,
+against 180 CPU minutes (R8). The largest run held 3.1 GB, so the Makefile
+counts 3.5 GB for each parallel run (R15).
 
 4 Crossings, step checks and runs not made
 ==========================================

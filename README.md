@@ -44,38 +44,41 @@ The macro contains the blocks shown in the following figure.
 
 ## 2 Results
 
-The figures below come from the whole run of `make check` on a clean clone of
-this revision on 2026-12-25 (`signoff run
-signoff/microcache.toml`, fixed seeds), on schematic netlists throughout,
-because the column is not drawn yet. No figure comes from an extracted layout
-or from the model. Each row is the worst over the corners that the row names,
-and rows marked open are listed with their reasons in signoff/pending.
+The figures below come from the whole run of `.ci/run` on a clean clone of
+commit edc648b on 2026-12-25 (`signoff run signoff/microcache.toml`, fixed
+seeds), on schematic netlists throughout, because the column is not drawn
+yet. No figure comes from an extracted layout or from the model. Each row is
+the worst over the corners that the row names, and rows marked open are
+listed with their reasons in signoff/pending.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
 | function_tt, bit errors | 0 | 0 | tt | schematic | met |
 | function, bit errors | 0 | 0 | every corner | schematic | met |
 | function_1v4, bit errors (stretch) | 0 | 0 | tt, 1.4 V | schematic | met |
-| access_time | at most 5 ns | 6.50 ns | ss_cold, 1.5 V | schematic | open |
+| access_time | at most 5 ns | 3.66 ns | ss_cold, 1.5 V | schematic | met |
 | model_agreement | at most 15 % | none | | model not built | open |
 | read_snm, lowest of 100 | at least 50 mV | 167.6 mV | sf_hot, 1.5 V | schematic | met |
 | write_trip, lowest of 100 | at least 150 mV | 330.0 mV | ff_hot, 1.5 V | schematic | met |
-| snm_gain (stretch) | at least 1.3 | 0.867 | ss_cold, 1.5 V | schematic | missed |
-| sa_offset, sigma of 40 | at most 12 mV | 7.15 mV | fs_cold | schematic | met |
-| standby_current | at most 50 uA | 19.9 uA | ff_hot | schematic | met |
-| read_current | at most 350 uA | 392.3 uA | tt | schematic | open |
+| snm_gain, lowest of 100 (stretch) | at least 1.3 | 0.867 | ss_cold, 1.5 V | schematic | missed |
+| sa_offset, sigma of 40 | at most 12 mV | 9.23 mV | fs_cold | schematic | met |
+| standby_current | at most 50 uA | 40.4 uA | ff_hot | schematic | met |
+| read_current | at most 350 uA | 340.4 uA | tt | schematic | met |
 | ctrl_bench, failures | 0 | 0 | RTL | Icarus | met |
 | ctrl_reset, unknown outputs | 0 | 0 | RTL | Icarus | met |
 | ctrl_setup_slow, ctrl_hold_slow, ctrl_setup_fast, ctrl_hold_fast, ctrl_route | slack at least 0, no violation | none | | flow not built | open |
-| vbl_idle (own row) | at most 30 mV | 27.8 mV | sf_hot | schematic | met |
-| vbl_restore (own row) | at most 30 mV | 82.2 mV | sf_hot | schematic | open |
+| vbl_idle (own row) | at most 30 mV | 4.6 mV | sf_hot | schematic | met |
+| vbl_restore (own row) | at most 30 mV | 25.5 mV | ff_hot | schematic | met |
+| pair_residue (own row) | at most 10 mV | 0.25 mV | ss_cold | schematic | met |
 | sae_pulses (own row) | at most 1 | 1 | every corner | schematic | met |
-| sense_resolution (own row, stretch) | at most 1.0 ns | 1.76 ns | fs_cold, 1.5 V | schematic | missed |
+| restore_hold (own row) | at most 10 mV | 0.88 mV | fs_cold | schematic | met |
+| sense_resolution (own row, stretch) | at most 1.0 ns | 1.08 ns | fs_cold, 1.5 V | schematic | missed |
 
-Read access time was 5.04 ns at tt, 4.28 ns at ff_hot, 4.57 ns at sf_hot and
-5.97 ns at fs_cold, all at 1.5 V. VBL after the restore phases sat 31 to
-82 mV above half supply over the five corners. The run's verdict was SIGNOFF
-OPEN: every failing item is on signoff/pending.
+Read access time was 2.33 ns at tt, 1.75 ns at ff_hot, 1.98 ns at sf_hot and
+3.18 ns at fs_cold, all at 1.5 V. Of the 340.4 uA of read current, 58.5 uA
+was drawn from vdda and 281.9 uA from vddp. VBL at the end of the restore
+phases sat within 8.4 to 25.5 mV of half supply over the five corners. The
+run's verdict was SIGNOFF OPEN: every failing item is on signoff/pending.
 
 ## 3 Ports
 
@@ -117,7 +120,7 @@ prints signoff/pending.
     make bench BENCH=macro CORNER=tt
     make check
 
-A whole `make check` took 18 minutes on eight cores and 117 CPU
+A whole `make check` took 27 minutes on eight cores and 133 CPU
 minutes in all.
 
 ## 5 Tools
