@@ -22,7 +22,7 @@ proc sense_amp::mirror {layer x1 y1 x2 y2} {
     rect $layer [expr {$width - $x2}] $y1 [expr {$width - $x1}] $y2
 }
 
-# Gates and contacted regions along x: segments alternate region, length, region
+# Transistor row along x, with segments alternating region width and gate length
 proc sense_amp::fet {diff channel x0 y0 w segments} {
     set contact [expr {$diff eq "pdiff" ? "pdc" : "ndc"}]
     set x $x0
@@ -48,7 +48,7 @@ proc sense_amp::fet {diff channel x0 y0 w segments} {
     return $centres
 }
 
-# Poly contact; dir names the axis of the longer li and poly overlap
+# Poly contact, with dir naming the axis of the wider li and poly overlap
 proc sense_amp::polycontact {xc yc {dir y}} {
     if {$dir eq "y"} {
         rect poly [expr {$xc - 0.135}] [expr {$yc - 0.165}] [expr {$xc + 0.135}] [expr {$yc + 0.165}]
@@ -65,7 +65,7 @@ proc sense_amp::mcon {xc yc} {
     rect mcon [expr {$xc - 0.085}] [expr {$yc - 0.085}] [expr {$xc + 0.085}] [expr {$yc + 0.085}]
 }
 
-# Via 1; m1dir and m2dir name the axis of the wider overlap
+# Via 1, with m1dir and m2dir naming the axis of the wider overlap
 proc sense_amp::via1 {xc yc {m1dir x} {m2dir y}} {
     foreach {layer dir} [list m1 $m1dir m2 $m2dir] {
         if {$dir eq "x"} {
@@ -267,7 +267,7 @@ proc sense_amp::build {} {
     strap 2.715 21.40
     rect m3 2.55 19.50 2.88 21.80
 
-    # Output stage pfets: s and r inverters
+    # s and r inverter pfets
     set y0 22.15
     fet pdiff pfet 1.83 $y0 0.84 {0.28 0.15 0.28 0.15 0.28}
     rect poly 1.355 21.69 2.26 21.96
@@ -334,6 +334,7 @@ proc sense_amp::build {} {
     set y0 27.33
     fet ndiff nfet 1.68 $y0 0.42 {0.28 0.30 0.28 0.30 0.28}
     mirror li 1.735 27.73 2.055 28.20
+    # Trim the li end below the vss contact to clear the keeper gate contact.
     box 2.315um 27.31um 2.485um 27.39um
     erase li
     rect li 2.235 27.39 2.565 27.69
@@ -383,6 +384,8 @@ proc sense_amp::build {} {
     rect nwell 0.20 18.10 4.60 26.90
 
     # Vertical metal-2 tracks
+    # d only passes through here, unlabelled, and the column labels and joins it.
+    # set_b and rst_b step inward below the top edge to clear the vddp strap stacks.
     rect m2 0.20 0 0.40 $H
     rect m2 1.04 2.60 1.24 $H
     rect m2 3.56 2.60 3.76 $H
