@@ -130,6 +130,7 @@ sram_cell_rect metal1     3.68 1.37 4.405 1.67
 # vdda rail, down to its strap pad
 sram_cell_rect metal1     1.495 1.37 3.305 1.785
 sram_cell_rect metal1     3.22 0.97 3.54 1.67
+sram_cell_rect metal1     3.22 0.97 4.135 1.23
 
 # ------------------------------------------------------------------------------
 # Metal 2 and metal 3
@@ -147,7 +148,7 @@ sram_cell_rect metal2     0.665 0.935 0.985 1.67
 sram_cell_rect metal3     0.66 0.70 0.99 1.44
 
 # vdda strap pad
-sram_cell_rect metal2     3.22 0.865 4.135 1.235
+sram_cell_rect metal2     3.815 0.585 4.135 1.23
 sram_cell_rect metal3     3.81 0.55 4.14 1.29
 
 # ------------------------------------------------------------------------------
@@ -183,11 +184,11 @@ sram_cell_pair via1       0.17 0.20 0.43 0.46
 sram_cell_rect via1       1.74 0.20 2.00 0.46
 sram_cell_rect via1       0.695 1.38 0.955 1.64
 sram_cell_rect via1       3.71 1.38 3.97 1.64
-sram_cell_rect via1       3.25 0.97 3.51 1.23
+sram_cell_rect via1       3.845 0.97 4.105 1.23
 
 # metal 2 to metal 3
 sram_cell_rect via2       0.685 0.98 0.965 1.26
-sram_cell_rect via2       3.835 0.91 4.115 1.19
+sram_cell_rect via2       3.835 0.63 4.115 0.91
 
 # ------------------------------------------------------------------------------
 # Ports
@@ -196,7 +197,7 @@ sram_cell_rect via2       3.835 0.91 4.115 1.19
 sram_cell_label wl   metal1 2.30 0.66 2.50 0.77
 sram_cell_label bl   metal2 0.25 1.00 0.35 1.10
 sram_cell_label blb  metal2 4.45 1.00 4.55 1.10
-sram_cell_label vdda metal3 3.90 0.65 4.05 0.80
+sram_cell_label vdda metal3 3.90 1.00 4.05 1.15
 sram_cell_label vss  metal3 0.75 0.80 0.90 0.95
 
 # ------------------------------------------------------------------------------
