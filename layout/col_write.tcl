@@ -1,0 +1,565 @@
+# ==============================================================================
+# col_write.tcl  write driver, read switches and restore of one column
+# ==============================================================================
+
+namespace eval col_write {
+    variable width  4.80
+    variable centre 2.40
+    variable height 31.60
+}
+
+if {![info exists ::layout_dir]} { set ::layout_dir build/layout }
+file mkdir $::layout_dir
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+
+proc col_write::um {value} { return [format %.3fum $value] }
+
+proc col_write::rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# mirror image about the column centre
+proc col_write::flip {x} { return [expr {2 * $col_write::centre - $x}] }
+
+proc col_write::pair {layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    rect $layer [flip $x2] $y1 [flip $x1] $y2
+}
+
+# A row of devices with vertical gates on one diffusion strip. Items are "c"
+# for a contact column or {L W} for a gate, and the diffusion under each gate
+# is W tall from y0. Returns the x centre of every item.
+proc col_write::strip {diff x0 y0 items {lvt 0} {mirror 0}} {
+    set cut [expr {$diff eq "ndiff" ? "ndc" : "pdc"}]
+    set x $x0
+    set centres {}
+    set previous ""
+    set spans {}
+    foreach item $items {
+        if {[lindex $item 0] eq "c"} {
+            set size [expr {[llength $item] > 1 ? [lindex $item 1] : 0.17}]
+            set cuts [expr {[llength $item] > 2 ? [lindex $item 2] : {}}]
+            set x1 [expr {$previous eq "" ? $x + 0.06 : $x + 0.055}]
+            lappend spans [list c $x1 [expr {$x1 + $size}] 0 $cuts]
+            set x [expr {$x1 + $size}]
+        } else {
+            lassign $item length height
+            set x1 [expr {$x + 0.055}]
+            lappend spans [list g $x1 [expr {$x1 + $length}] $height]
+            set x [expr {$x1 + $length}]
+        }
+        set previous $item
+    }
+    set count [llength $spans]
+    for {set i 0} {$i < $count} {incr i} {
+        set span [lindex $spans $i]
+        lassign $span kind x1 x2 height
+        lappend centres [expr {($x1 + $x2) / 2.0}]
+        if {$kind eq "g"} {
+            set left  [lindex $spans [expr {$i - 1}] 1]
+            set right [lindex $spans [expr {$i + 1}] 2]
+            if {$i == 1} { set left [expr {$left - 0.06}] }
+            if {$i == $count - 2} { set right [expr {$right + 0.06}] }
+            # Where a neighbour gate is narrower, the step in the diffusion
+            # sits 0.25 from this gate, clear of the neighbour's end cap.
+            set bodies {}
+            set lower $height
+            set inner_left $left
+            set inner_right $right
+            if {$i > 1 && [lindex $spans [expr {$i - 2}] 3] < $height} {
+                set lower [lindex $spans [expr {$i - 2}] 3]
+                set inner_left [expr {$x1 - 0.25}]
+            }
+            if {$i < $count - 2 && [lindex $spans [expr {$i + 2}] 3] < $height} {
+                set lower [tcl::mathfunc::min $lower [lindex $spans [expr {$i + 2}] 3]]
+                set inner_right [expr {$x2 + 0.25}]
+            }
+            lappend bodies [list $left $y0 $right [expr {$y0 + $lower}]]
+            lappend bodies [list $inner_left $y0 $inner_right [expr {$y0 + $height}]]
+            foreach body $bodies {
+                if {$mirror} { pair $diff {*}$body } else { rect $diff {*}$body }
+            }
+        }
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $spans $i] kind x1 x2 height cuts
+        if {$kind eq "g"} {
+            set gate [list $x1 $y0 $x2 [expr {$y0 + $height}]]
+            set poly [list $x1 [expr {$y0 - 0.13}] $x2 [expr {$y0 + $height + 0.13}]]
+            foreach layer {poly} {
+                if {$mirror} { pair poly {*}$poly } else { rect poly {*}$poly }
+            }
+            if {$lvt} {
+                if {$mirror} { pair nfetlvt {*}$gate } else { rect nfetlvt {*}$gate }
+            }
+        } else {
+            set heights {}
+            if {$i > 0} { lappend heights [lindex $spans [expr {$i - 1}] 3] }
+            if {$i < $count - 1} { lappend heights [lindex $spans [expr {$i + 1}] 3] }
+            set height [tcl::mathfunc::min {*}$heights]
+            if {$cuts eq ""} { set cuts [list 0.06 [expr {$height - 0.06}]] }
+            set li_box [list $x1 [expr {$y0 - 0.02}] $x2 [expr {$y0 + $height + 0.02}]]
+            if {$mirror} { pair li {*}$li_box } else { rect li {*}$li_box }
+            foreach {low high} $cuts {
+                set cut_box [list $x1 [expr {$y0 + $low}] $x2 [expr {$y0 + $high}]]
+                if {$mirror} { pair $cut {*}$cut_box } else { rect $cut {*}$cut_box }
+            }
+        }
+    }
+    return $centres
+}
+
+# contact stacks, each centred on (x, y)
+proc col_write::mcon {x y {horizontal 1}} {
+    rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    if {$horizontal} {
+        rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+    } else {
+        rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    }
+}
+
+proc col_write::via1 {x y {horizontal 0}} {
+    if {$horizontal} {
+        rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    } else {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    }
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc col_write::via2 {x y} {
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect m3 [expr {$x - 0.165}] [expr {$y - 0.38}] [expr {$x + 0.165}] [expr {$y + 0.38}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# poly contact with its poly and li heads stretched along y
+proc col_write::pc {x y} {
+    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# ------------------------------------------------------------------------------
+# Cell
+# ------------------------------------------------------------------------------
+
+load col_write -silent
+select top cell
+erase *
+snap internal
+namespace eval col_write {
+
+# sense-node equalizer and precharge to VBL
+set eq [strip ndiff 1.085 0.45 {c {0.5 2.0} c {0.5 2.0} c {0.5 2.0} c} 1]
+rect poly 1.37 2.58 3.43 2.86
+pc 2.40 2.725
+rect li 2.315 2.56 2.485 3.25
+mcon 2.40 3.10
+rect m1 1.295 2.97 2.545 3.23
+via1 1.455 3.10
+via2 1.455 3.10
+
+mcon 2.01 1.45
+mcon 2.79 1.45
+rect m1 0.975 1.32 2.155 1.58
+rect m1 2.645 1.32 3.825 1.58
+via1 1.105 1.45 1
+via1 3.695 1.45 1
+
+rect li 1.145 2.47 1.315 3.98
+rect li 3.485 2.47 3.655 3.98
+rect li 1.145 3.81 3.655 3.98
+mcon 2.085 3.895
+via1 2.085 3.90
+via2 2.085 3.90
+
+
+# read switches, n side
+strip ndiff 0.25 5.05 {c {0.15 1.5} c {0.15 1.5} c {0.15 1.5} c {0.15 1.5} c} 1 1
+rect poly 0.535 4.55 4.265 4.92
+pc 2.40 4.70
+rect li 2.315 4.365 2.485 4.865
+mcon 2.40 4.45
+via1 2.40 4.45
+pair li 0.74 4.15 0.91 5.03
+pair li 1.60 4.15 1.77 5.03
+pair li 0.74 4.15 1.77 4.32
+mcon 1.14 4.235
+mcon 3.66 4.235
+
+# read switches, p side
+strip pdiff 0.25 7.10 {c {0.15 1.5} c {0.15 1.5} c {0.15 1.5} c {0.15 1.5} c} 0 1
+rect poly 0.535 8.73 4.265 9.10
+pc 2.40 8.92
+pair li 0.31 6.74 2.20 6.91
+foreach x {0.395 1.255 2.115} { pair li [expr {$x - 0.085}] 6.55 [expr {$x + 0.085}] 7.10 }
+mcon 0.45 6.825
+mcon 4.35 6.825
+via1 0.33 6.825
+via1 4.47 6.825
+pair li 0.74 8.62 0.91 9.42
+pair li 1.60 8.62 1.77 9.42
+pair li 0.74 9.25 1.77 9.42
+mcon 1.14 9.335
+mcon 3.66 9.335
+
+
+# rd_off from the inverter down to the p-side bar
+rect li 2.315 8.755 2.485 9.405
+mcon 2.40 9.32
+rect m1 2.255 9.205 2.92 9.435
+mcon 2.775 9.32
+rect li 2.69 9.235 2.86 10.12
+rect li 2.69 9.95 3.04 10.12
+rect li 2.87 9.95 3.04 10.62
+
+# p tap and vddp rail under logic
+rect nsd 0.35 9.70 4.45 9.99
+rect nsc 0.47 9.76 2.44 9.93
+rect nsc 3.33 9.76 4.33 9.93
+rect li 0.34 9.76 2.52 9.93
+rect li 3.25 9.76 4.41 9.93
+rect m1 0.35 9.70 4.45 9.99
+foreach x {0.425 1.415 2.20 3.385 3.945} { mcon $x 9.845 }
+via1 2.715 9.845
+via2 2.715 9.845
+
+# data inverters, read-switch control
+strip pdiff 0.28 10.30 {c {0.15 2.0} c}
+strip pdiff 1.27 10.62 {c {0.15 1.68} {c 0.29} {0.15 1.68} c}
+strip pdiff 2.81 10.62 {c {0.15 1.68} c}
+strip pdiff 3.80 10.30 {c {0.15 2.0} c}
+strip ndiff 0.28 14.16 {c {0.15 1.0} c}
+strip ndiff 1.27 14.16 {c {0.15 0.84} {c 0.29} {0.15 0.84} c}
+strip ndiff 2.81 14.16 {c {0.15 0.84} c}
+strip ndiff 3.80 14.16 {c {0.15 1.0} c}
+rect nwell 0.05 6.89 4.75 12.48
+
+# logic gates through the gap, with inputs on the source side
+foreach x {0.64 1.63 2.18 3.17 4.16} { rect poly [expr {$x - 0.075}] 12.30 [expr {$x + 0.075}] 14.16 }
+foreach x {0.51 1.50 2.05 3.30 4.03} { pc $x 12.66 }
+foreach x {0.855 2.395 2.955 4.375} { rect li [expr {$x - 0.085}] 12.30 [expr {$x + 0.085}] 14.16 }
+
+# d in, d_b across to the second inverter and up
+rect li 3.945 12.495 4.115 13.165
+mcon 4.03 13.08
+via1 4.08 13.08
+rect li 0.425 12.495 0.595 13.965
+mcon 0.51 13.88
+mcon 4.375 13.88
+rect m1 0.365 13.765 4.52 13.995
+via1 4.08 13.88
+
+# control inputs of the NOR
+rect li 1.415 12.495 1.585 13.165
+mcon 1.50 13.08
+via1 1.58 13.08
+rect li 1.965 12.495 2.135 13.165
+mcon 2.05 13.08
+via1 2.00 13.08
+
+# d_t up, rd_on down and into the inverter
+mcon 0.855 13.48
+rect m1 0.71 13.365 1.33 13.595
+via1 1.20 13.48 1
+mcon 2.395 13.48
+via1 2.45 13.48 1
+rect li 3.215 12.495 3.385 13.565
+mcon 3.30 13.48
+rect m1 2.29 13.365 3.445 13.595
+
+# second rd_on drain and the sources
+rect li 1.33 15.02 1.50 15.495
+rect li 2.31 15.02 2.48 15.495
+mcon 1.415 15.41
+mcon 2.395 15.41
+rect m1 1.27 15.295 2.54 15.525
+rect li 0.34 15.18 0.51 15.91
+rect li 1.76 15.02 2.05 15.91
+rect li 3.30 15.02 3.47 15.91
+rect li 3.86 15.18 4.03 15.91
+rect li 0.34 9.93 0.51 10.30
+rect li 1.33 9.93 1.50 10.62
+rect li 3.30 9.93 3.47 10.62
+rect li 3.86 9.93 4.03 10.30
+
+# substrate tap and vss rail between the logic rows
+rect psd 0.35 15.68 4.45 15.97
+rect psc 0.47 15.74 4.33 15.91
+rect li 0.34 15.74 4.46 15.91
+rect m1 0.35 15.68 4.45 15.97
+foreach x {0.425 1.905 3.385 3.945} { mcon $x 15.825 }
+via1 0.825 15.825 1
+via2 0.825 15.825
+
+# substrate tap beside the equalizer
+rect psd 0.40 0.68 0.80 1.22
+rect psc 0.515 0.80 0.685 1.10
+rect li 0.515 0.72 0.685 1.18
+mcon 0.60 0.95
+rect m1 0.455 0.835 0.955 1.065
+via1 0.825 0.95
+via2 0.825 0.95
+
+# decision inverters, set_b chain on the bl side
+strip ndiff 0.28 16.25 {c {0.15 0.42} c}
+strip ndiff 1.27 16.25 {c {0.15 0.42} c}
+strip ndiff 2.81 16.25 {c {0.15 0.42} c}
+strip ndiff 3.80 16.25 {c {0.15 0.42} c}
+strip pdiff 0.28 18.53 {c {0.15 0.84} c}
+strip pdiff 1.27 18.53 {c {0.15 0.84} c}
+strip pdiff 2.81 18.53 {c {0.15 0.84} c}
+strip pdiff 3.80 18.53 {c {0.15 0.84} c}
+foreach x {0.64 1.63 3.17 4.16} { rect poly [expr {$x - 0.075}] 16.67 [expr {$x + 0.075}] 18.53 }
+foreach x {0.51 1.50 3.30 4.29} { pc $x 17.03 }
+foreach x {0.855 1.845 2.955 3.945} { rect li [expr {$x - 0.085}] 16.67 [expr {$x + 0.085}] 18.53 }
+foreach x {0.425 1.415 3.385 4.375} { rect li [expr {$x - 0.085}] 15.91 [expr {$x + 0.085}] 16.27 }
+foreach x {0.425 1.415 3.385 4.375} { rect li [expr {$x - 0.085}] 19.35 [expr {$x + 0.085}] 19.88 }
+
+# set_b and rst_b in, s and r across to the second stage
+rect li 0.425 16.865 0.595 17.535
+mcon 0.51 17.45
+via1 3.24 17.45
+rect m1 0.365 17.335 3.37 17.565
+rect li 4.205 16.865 4.375 17.535
+mcon 4.29 17.45
+via1 3.66 17.45
+rect m1 3.53 17.335 4.435 17.565
+rect li 0.77 17.365 1.585 17.535
+rect li 1.415 16.865 1.585 17.535
+rect li 3.215 17.365 4.03 17.535
+rect li 3.215 16.865 3.385 17.535
+
+# s and r up to the restore drivers
+mcon 0.855 18.25
+rect m1 0.71 18.135 3.37 18.365
+via1 3.24 18.25
+mcon 3.945 18.25
+rect m1 3.53 18.135 4.09 18.365
+via1 3.66 18.25
+
+# n tap and vddp rail between the decision inverters and the restore pfets
+rect nsd 0.35 19.65 4.45 19.94
+rect nsc 0.47 19.71 1.51 19.88
+rect nsc 2.18 19.71 2.62 19.88
+rect nsc 3.29 19.71 4.33 19.88
+rect li 0.34 19.71 1.59 19.88
+rect li 2.10 19.71 2.70 19.88
+rect li 3.21 19.71 4.46 19.88
+rect m1 0.35 19.65 4.45 19.94
+foreach x {0.425 1.415 2.40 3.385 4.375} { mcon $x 19.795 }
+via1 2.715 19.795
+via2 2.715 19.795
+rect nwell 0.05 18.30 4.75 22.80
+
+# write and restore pfets, mirrored about the centre
+strip pdiff 0.865 20.60 {{c 0.17 {0.55 1.94}} {0.15 2.0} {c 0.22 {0.06 0.62 0.98 1.44}} {0.15 1.5} {c 0.22} {0.15 2.0} c {0.15 2.0} {c 0.22} {0.15 1.5} {c 0.22 {0.06 0.62 0.98 1.44}} {0.15 2.0} {c 0.17 {0.55 1.94}}}
+foreach x {1.705 3.095} {
+    pc $x 20.22
+    rect poly [expr {$x - 0.075}] 20.20 [expr {$x + 0.075}] 20.60
+}
+rect li 1.76 19.37 1.93 20.385
+rect li 1.62 20.22 1.93 20.385
+rect li 2.87 19.37 3.04 20.385
+rect li 2.87 20.22 3.18 20.385
+rect li 2.315 19.88 2.485 20.58
+foreach x {1.225 3.575} {
+    pc $x 22.96
+    rect poly [expr {$x - 0.075}] 22.60 [expr {$x + 0.075}] 23.00
+    rect li [expr {$x - 0.085}] 22.795 [expr {$x + 0.085}] 23.835
+    mcon $x 23.75
+}
+rect poly 2.11 22.73 2.69 23.12
+pc 2.40 22.96
+rect li 2.315 22.795 2.485 23.435
+mcon 2.40 23.35
+mcon 1.01 20.90
+via1 1.20 20.90
+mcon 3.79 20.90
+via1 4.08 20.90
+rect m1 3.72 20.785 4.15 21.015
+mcon 1.465 21.40
+rect m1 0.20 21.285 1.61 21.515
+via1 0.33 21.40
+mcon 3.335 21.40
+rect m1 3.19 21.285 4.60 21.515
+via1 4.47 21.40
+
+# control lines
+rect m1 0 23.235 4.80 23.465
+rect m1 0 23.635 4.80 23.865
+rect m1 0 24.035 4.80 24.265
+rect m1 0 24.435 4.80 24.665
+via1 1.58 24.15 1
+via1 2.00 24.55 1
+
+# write and restore nfets
+strip ndiff 0.865 25.31 {{c 0.17 {0.45 0.94}} {0.15 1.0} {c 0.22 {0.06 0.55}} {0.15 1.5} {c 0.22} {0.15 1.0} c {0.15 1.0} {c 0.22} {0.15 1.5} {c 0.22 {0.06 0.55}} {0.15 1.0} {c 0.17 {0.45 0.94}}}
+foreach x {1.225 3.575} {
+    pc $x 24.95
+    rect poly [expr {$x - 0.075}] 24.95 [expr {$x + 0.075}] 25.31
+    rect li [expr {$x - 0.085}] 24.065 [expr {$x + 0.085}] 25.115
+    mcon $x 24.15
+}
+rect poly 2.11 24.79 2.69 25.18
+pc 2.40 24.95
+rect li 2.315 24.465 2.485 25.115
+mcon 2.40 24.55
+foreach x {1.705 3.095} {
+    pc $x 27.17
+    rect poly [expr {$x - 0.075}] 26.81 [expr {$x + 0.075}] 27.17
+}
+rect li 1.62 27.005 1.79 27.655
+mcon 1.705 27.57
+rect m1 1.56 27.455 3.82 27.685
+via1 3.66 27.57 1
+mcon 3.095 27.17
+via1 3.24 27.17 1
+mcon 1.01 25.56
+via1 1.20 25.56
+mcon 3.79 25.56
+via1 4.08 25.56
+rect m1 3.72 25.445 4.15 25.675
+mcon 1.465 26.06
+rect m1 0.20 25.945 1.61 26.175
+via1 0.33 26.06
+mcon 3.335 26.06
+rect m1 3.19 25.945 4.60 26.175
+via1 4.47 26.06
+rect li 2.315 26.33 2.485 28.18
+
+# substrate tap and vss rail under the buckets
+rect psd 0.35 27.95 4.45 28.24
+rect psc 0.47 28.01 4.33 28.18
+rect li 0.34 28.01 4.46 28.18
+rect m1 0.35 27.95 4.45 28.24
+foreach x {0.60 2.40 4.20} { mcon $x 28.095 }
+via1 0.825 28.095 1
+via2 0.825 28.095
+
+# write-only charge buckets, gates across the centre
+pair ndiff 1.70 28.52 2.12 29.03
+pair ndiff 0.84 29.03 2.12 30.375
+pair ndiff 1.28 30.375 2.12 31.235
+rect poly 1.57 28.805 3.23 28.955
+rect poly 0.71 29.37 4.09 30.17
+rect poly 1.15 30.45 3.65 30.95
+pair nfetlvt 0.84 29.37 2.12 30.17
+pair nfetlvt 1.28 30.45 2.12 30.95
+pair ndc 1.76 28.58 2.06 28.75
+pair ndc 0.90 29.07 2.06 29.24
+pair ndc 1.34 30.225 2.06 30.395
+pair ndc 1.34 31.005 2.06 31.175
+pair li 1.68 28.18 2.14 28.75
+pair li 0.90 28.99 2.06 29.32
+pair li 0.90 30.145 2.06 30.475
+pair li 0.90 28.99 1.07 30.475
+pair li 0.25 30.925 2.06 31.255
+pc 2.40 28.88
+pc 2.40 29.77
+pc 2.40 30.70
+rect li 2.315 28.715 2.485 29.215
+mcon 2.40 29.13
+rect m1 1.45 29.015 2.545 29.245
+via1 1.58 29.13
+rect li 2.315 29.605 2.485 30.105
+mcon 2.40 30.02
+rect m1 2.255 29.905 2.875 30.135
+via1 2.715 30.02 1
+via2 2.715 30.02
+rect li 2.315 30.535 2.485 31.035
+mcon 2.40 30.95
+rect m1 1.295 30.835 2.545 31.065
+via1 1.455 30.95 1
+via2 1.455 30.95
+mcon 0.45 31.09
+mcon 4.35 31.09
+via1 0.33 31.09
+via1 4.47 31.09
+
+# metal-2 tracks
+rect m2 0.20 0 0.40 0.54
+rect m1 0.20 0.25 4.21 0.51
+via1 0.33 0.38
+via1 4.08 0.38
+rect m2 4.01 0.22 4.15 13.24
+rect m2 1.04 0 1.24 0.45
+rect m2 1.105 0.30 1.245 1.45
+rect m2 1.035 1.45 1.175 9.40
+rect m2 3.56 0 3.76 0.45
+rect m2 3.555 0.30 3.695 1.45
+rect m2 3.625 1.45 3.765 9.40
+via1 1.14 4.235
+via1 3.66 4.235
+via1 1.14 9.335
+via1 3.66 9.335
+rect m2 1.67 0 1.87 0.45
+rect m2 1.70 0.30 1.84 2.775
+rect m2 1.70 2.635 1.875 2.775
+rect m2 1.735 2.635 1.875 3.575
+rect m2 1.665 3.425 1.875 3.575
+rect m2 1.665 3.425 1.805 4.365
+rect m2 1.665 4.225 1.84 4.365
+rect m2 1.70 4.225 1.84 11.16
+via1 1.77 11.0
+rect m1 1.64 10.885 3.37 11.115
+via1 3.24 11.0
+rect m2 3.17 10.84 3.31 17.61
+rect m2 2.93 0 3.13 0.45
+rect m2 2.93 0.31 3.17 0.45
+rect m2 3.03 0.31 3.17 10.27
+rect m2 3.03 10.13 3.73 10.27
+rect m2 3.59 10.13 3.73 17.61
+rect m2 2.295 4.29 2.435 13.64
+rect m2 1.13 13.32 1.27 25.72
+rect m2 4.01 13.72 4.15 25.72
+rect m2 1.51 12.92 1.65 29.29
+rect m2 1.93 12.92 2.07 24.68
+rect m2 3.17 18.09 3.31 27.30
+rect m2 3.59 18.09 3.73 27.70
+rect m2 0.20 6.66 0.40 $col_write::height
+rect m2 4.40 6.66 4.60 $col_write::height
+
+# metal-3 pieces under the straps
+rect m3 0.66 0.57 0.99 28.475
+rect m3 1.29 2.72 1.62 31.33
+rect m3 1.92 3.52 2.25 4.28
+rect m3 2.55 9.465 2.88 30.40
+rect m3 3.18 10.00 3.51 11.00
+
+# ports
+foreach {net layer x y} {
+    d      m2 0.30 0.10   sa_bl  m2 1.14 0.10   set_b m2 1.77 0.10
+    rst_b  m2 3.03 0.10   sa_blb m2 3.66 0.10
+    bl     m2 0.30 31.50  blb    m2 4.50 31.50
+    rs_b   m1 0.10 23.35  we_en_b m1 0.10 23.75  we_en m1 0.10 24.15  rs m1 0.10 24.55
+    vss    m3 0.825 20.0  pre    m3 1.455 20.0  vbl  m3 2.085 3.58
+    vddp   m3 2.715 20.0  pre_b  m3 3.345 10.5
+} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $net c $layer
+    port make
+}
+}
+
+# ------------------------------------------------------------------------------
+# Outline and output
+# ------------------------------------------------------------------------------
+
+select top cell
+property FIXED_BBOX [list 0 0 [expr {int(round(4.80 * 200))}] [expr {int(round($col_write::height * 200))}]]
+cellname filepath col_write $::layout_dir
+save col_write
+if {![info exists ::column_build]} {
+    gds write [file join $::layout_dir col_write.gds]
+    quit -noprompt
+}
