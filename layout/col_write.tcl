@@ -5,7 +5,7 @@
 namespace eval col_write {
     variable width  4.80
     variable centre 2.40
-    variable height 31.60
+    variable height 31.20
 }
 
 if {![info exists ::layout_dir]} { set ::layout_dir build/layout }
@@ -242,7 +242,7 @@ strip ndiff 0.28 14.16 {c {0.15 1.0} c}
 strip ndiff 1.27 14.16 {c {0.15 0.84} {c 0.29} {0.15 0.84} c}
 strip ndiff 2.81 14.16 {c {0.15 0.84} c}
 strip ndiff 3.80 14.16 {c {0.15 1.0} c}
-rect nwell 0.05 6.89 4.75 12.48
+rect nwell 0 6.89 4.80 12.48
 
 # logic gates through the gap, with inputs on the source side
 foreach x {0.64 1.63 2.18 3.17 4.16} { rect poly [expr {$x - 0.075}] 12.30 [expr {$x + 0.075}] 14.16 }
@@ -359,7 +359,7 @@ rect m1 0.35 19.65 4.45 19.94
 foreach x {0.425 1.415 2.40 3.385 4.375} { mcon $x 19.795 }
 via1 2.715 19.795
 via2 2.715 19.795
-rect nwell 0.05 18.30 4.75 22.80
+rect nwell 0 18.30 4.80 22.80
 
 # write and restore pfets, mirrored about the centre
 strip pdiff 0.865 20.60 {{c 0.17 {0.55 1.94}} {0.15 2.0} {c 0.22 {0.06 0.62 0.98 1.44}} {0.15 1.5} {c 0.22} {0.15 2.0} c {0.15 2.0} {c 0.22} {0.15 1.5} {c 0.22 {0.06 0.62 0.98 1.44}} {0.15 2.0} {c 0.17 {0.55 1.94}}}
@@ -375,13 +375,13 @@ rect li 2.315 19.88 2.485 20.58
 foreach x {1.225 3.575} {
     pc $x 22.96
     rect poly [expr {$x - 0.075}] 22.60 [expr {$x + 0.075}] 23.00
-    rect li [expr {$x - 0.085}] 22.795 [expr {$x + 0.085}] 23.835
-    mcon $x 23.75
+    rect li [expr {$x - 0.085}] 22.795 [expr {$x + 0.085}] 23.645
+    mcon $x 23.56
 }
 rect poly 2.11 22.73 2.69 23.12
 pc 2.40 22.96
-rect li 2.315 22.795 2.485 23.435
-mcon 2.40 23.35
+rect li 2.315 22.795 2.485 23.245
+mcon 2.40 23.16
 mcon 1.01 20.90
 via1 1.20 20.90
 mcon 3.79 20.90
@@ -395,96 +395,96 @@ rect m1 3.19 21.285 4.60 21.515
 via1 4.47 21.40
 
 # control lines
-rect m1 0 23.235 4.80 23.465
-rect m1 0 23.635 4.80 23.865
-rect m1 0 24.035 4.80 24.265
-rect m1 0 24.435 4.80 24.665
-via1 1.58 24.15 1
-via1 2.00 24.55 1
+rect m1 0 23.045 4.80 23.275
+rect m1 0 23.445 4.80 23.675
+rect m1 0 23.845 4.80 24.075
+rect m1 0 24.245 4.80 24.475
+via1 1.58 23.96 1
+via1 2.00 24.36 1
 
 # write and restore nfets
-strip ndiff 0.865 25.31 {{c 0.17 {0.45 0.94}} {0.15 1.0} {c 0.22 {0.06 0.55}} {0.15 1.5} {c 0.22} {0.15 1.0} c {0.15 1.0} {c 0.22} {0.15 1.5} {c 0.22 {0.06 0.55}} {0.15 1.0} {c 0.17 {0.45 0.94}}}
+strip ndiff 0.865 24.905 {{c 0.17 {0.45 0.94}} {0.15 1.0} {c 0.22 {0.06 0.55}} {0.15 1.5} {c 0.22} {0.15 1.0} c {0.15 1.0} {c 0.22} {0.15 1.5} {c 0.22 {0.06 0.55}} {0.15 1.0} {c 0.17 {0.45 0.94}}}
 foreach x {1.225 3.575} {
-    pc $x 24.95
-    rect poly [expr {$x - 0.075}] 24.95 [expr {$x + 0.075}] 25.31
-    rect li [expr {$x - 0.085}] 24.065 [expr {$x + 0.085}] 25.115
-    mcon $x 24.15
+    pc $x 24.55
+    rect poly [expr {$x - 0.075}] 24.55 [expr {$x + 0.075}] 24.905
+    rect li [expr {$x - 0.085}] 23.875 [expr {$x + 0.085}] 24.715
+    mcon $x 23.96
 }
-rect poly 2.11 24.79 2.69 25.18
-pc 2.40 24.95
-rect li 2.315 24.465 2.485 25.115
-mcon 2.40 24.55
+rect poly 2.11 24.39 2.69 24.78
+pc 2.40 24.55
+rect li 2.315 24.275 2.485 24.715
+mcon 2.40 24.36
 foreach x {1.705 3.095} {
-    pc $x 27.17
-    rect poly [expr {$x - 0.075}] 26.81 [expr {$x + 0.075}] 27.17
+    pc $x 26.765
+    rect poly [expr {$x - 0.075}] 26.405 [expr {$x + 0.075}] 26.765
 }
-rect li 1.62 27.005 1.79 27.655
-mcon 1.705 27.57
-rect m1 1.56 27.455 3.82 27.685
-via1 3.66 27.57 1
-mcon 3.095 27.17
-via1 3.24 27.17 1
-mcon 1.01 25.56
-via1 1.20 25.56
-mcon 3.79 25.56
-via1 4.08 25.56
-rect m1 3.72 25.445 4.15 25.675
-mcon 1.465 26.06
-rect m1 0.20 25.945 1.61 26.175
-via1 0.33 26.06
-mcon 3.335 26.06
-rect m1 3.19 25.945 4.60 26.175
-via1 4.47 26.06
-rect li 2.315 26.33 2.485 28.18
+rect li 1.62 26.6 1.79 27.25
+mcon 1.705 27.165
+rect m1 1.56 27.05 3.82 27.28
+via1 3.66 27.165 1
+mcon 3.095 26.765
+via1 3.24 26.765 1
+mcon 1.01 25.155
+via1 1.20 25.155
+mcon 3.79 25.155
+via1 4.08 25.155
+rect m1 3.72 25.04 4.15 25.27
+mcon 1.465 25.655
+rect m1 0.20 25.54 1.61 25.77
+via1 0.33 25.655
+mcon 3.335 25.655
+rect m1 3.19 25.54 4.60 25.77
+via1 4.47 25.655
+rect li 2.315 25.925 2.485 27.775
 
 # substrate tap and vss rail under the buckets
-rect psd 0.35 27.95 4.45 28.24
-rect psc 0.47 28.01 4.33 28.18
-rect li 0.34 28.01 4.46 28.18
-rect m1 0.35 27.95 4.45 28.24
-foreach x {0.60 2.40 4.20} { mcon $x 28.095 }
-via1 0.825 28.095 1
-via2 0.825 28.095
+rect psd 0.35 27.545 4.45 27.835
+rect psc 0.47 27.605 4.33 27.775
+rect li 0.34 27.605 4.46 27.775
+rect m1 0.35 27.545 4.45 27.835
+foreach x {0.60 2.40 4.20} { mcon $x 27.69 }
+via1 0.825 27.69 1
+via2 0.825 27.69
 
 # write-only charge buckets, gates across the centre
-pair ndiff 1.70 28.52 2.12 29.03
-pair ndiff 0.84 29.03 2.12 30.375
-pair ndiff 1.28 30.375 2.12 31.235
-rect poly 1.57 28.805 3.23 28.955
-rect poly 0.71 29.37 4.09 30.17
-rect poly 1.15 30.45 3.65 30.95
-pair nfetlvt 0.84 29.37 2.12 30.17
-pair nfetlvt 1.28 30.45 2.12 30.95
-pair ndc 1.76 28.58 2.06 28.75
-pair ndc 0.90 29.07 2.06 29.24
-pair ndc 1.34 30.225 2.06 30.395
-pair ndc 1.34 31.005 2.06 31.175
-pair li 1.68 28.18 2.14 28.75
-pair li 0.90 28.99 2.06 29.32
-pair li 0.90 30.145 2.06 30.475
-pair li 0.90 28.99 1.07 30.475
-pair li 0.25 30.925 2.06 31.255
-pc 2.40 28.88
-pc 2.40 29.77
-pc 2.40 30.70
-rect li 2.315 28.715 2.485 29.215
-mcon 2.40 29.13
-rect m1 1.45 29.015 2.545 29.245
-via1 1.58 29.13
-rect li 2.315 29.605 2.485 30.105
-mcon 2.40 30.02
-rect m1 2.255 29.905 2.875 30.135
-via1 2.715 30.02 1
-via2 2.715 30.02
-rect li 2.315 30.535 2.485 31.035
-mcon 2.40 30.95
-rect m1 1.295 30.835 2.545 31.065
-via1 1.455 30.95 1
-via2 1.455 30.95
-mcon 0.45 31.09
-mcon 4.35 31.09
-via1 0.33 31.09
-via1 4.47 31.09
+pair ndiff 1.70 28.115 2.12 28.625
+pair ndiff 0.84 28.625 2.12 29.97
+pair ndiff 1.28 29.97 2.12 30.83
+rect poly 1.57 28.4 3.23 28.55
+rect poly 0.71 28.965 4.09 29.765
+rect poly 1.15 30.045 3.65 30.545
+pair nfetlvt 0.84 28.965 2.12 29.765
+pair nfetlvt 1.28 30.045 2.12 30.545
+pair ndc 1.76 28.175 2.06 28.345
+pair ndc 0.90 28.665 2.06 28.835
+pair ndc 1.34 29.82 2.06 29.99
+pair ndc 1.34 30.6 2.06 30.77
+pair li 1.68 27.775 2.14 28.345
+pair li 0.90 28.585 2.06 28.915
+pair li 0.90 29.74 2.06 30.07
+pair li 0.90 28.585 1.07 30.07
+pair li 0.25 30.52 2.06 30.85
+pc 2.40 28.475
+pc 2.40 29.365
+pc 2.40 30.295
+rect li 2.315 28.31 2.485 28.81
+mcon 2.40 28.725
+rect m1 1.45 28.61 2.545 28.84
+via1 1.58 28.725
+rect li 2.315 29.2 2.485 29.7
+mcon 2.40 29.615
+rect m1 2.255 29.5 2.875 29.73
+via1 2.715 29.615 1
+via2 2.715 29.615
+rect li 2.315 30.13 2.485 30.63
+mcon 2.40 30.545
+rect m1 1.295 30.43 2.545 30.66
+via1 1.455 30.545 1
+via2 1.455 30.545
+mcon 0.45 30.685
+mcon 4.35 30.685
+via1 0.33 30.685
+via1 4.47 30.685
 
 # metal-2 tracks
 rect m2 0.20 0 0.40 0.54
@@ -520,28 +520,28 @@ rect m2 3.03 0.31 3.17 10.27
 rect m2 3.03 10.13 3.73 10.27
 rect m2 3.59 10.13 3.73 17.61
 rect m2 2.295 4.29 2.435 13.64
-rect m2 1.13 13.32 1.27 25.72
-rect m2 4.01 13.72 4.15 25.72
-rect m2 1.51 12.92 1.65 29.29
-rect m2 1.93 12.92 2.07 24.68
-rect m2 3.17 18.09 3.31 27.30
-rect m2 3.59 18.09 3.73 27.70
+rect m2 1.13 13.32 1.27 25.315
+rect m2 4.01 13.72 4.15 25.315
+rect m2 1.51 12.92 1.65 28.885
+rect m2 1.93 12.92 2.07 24.49
+rect m2 3.17 18.09 3.31 26.895
+rect m2 3.59 18.09 3.73 27.295
 rect m2 0.20 6.66 0.40 $col_write::height
 rect m2 4.40 6.66 4.60 $col_write::height
 
 # metal-3 pieces under the straps
-rect m3 0.66 0.57 0.99 28.475
-rect m3 1.29 2.72 1.62 31.33
+rect m3 0.66 0.57 0.99 28.07
+rect m3 1.29 2.72 1.62 30.925
 rect m3 1.92 3.52 2.25 4.28
-rect m3 2.55 9.465 2.88 30.40
+rect m3 2.55 9.465 2.88 29.995
 rect m3 3.18 10.00 3.51 11.00
 
 # ports
 foreach {net layer x y} {
     d      m2 0.30 0.10   sa_bl  m2 1.14 0.10   set_b m2 1.77 0.10
     rst_b  m2 3.03 0.10   sa_blb m2 3.66 0.10
-    bl     m2 0.30 31.50  blb    m2 4.50 31.50
-    rs_b   m1 0.10 23.35  we_en_b m1 0.10 23.75  we_en m1 0.10 24.15  rs m1 0.10 24.55
+    bl     m2 0.30 31.095  blb    m2 4.50 31.095
+    rs_b   m1 0.10 23.16  we_en_b m1 0.10 23.56  we_en m1 0.10 23.96  rs m1 0.10 24.36
     vss    m3 0.825 20.0  pre    m3 1.455 20.0  vbl  m3 2.085 3.58
     vddp   m3 2.715 20.0  pre_b  m3 3.345 10.5
 } {
@@ -557,8 +557,10 @@ foreach {net layer x y} {
 
 select top cell
 property FIXED_BBOX [list 0 0 [expr {int(round(4.80 * 200))}] [expr {int(round($col_write::height * 200))}]]
-cellname filepath col_write $::layout_dir
+set col_write::home [pwd]
+cd $::layout_dir
 save col_write
+cd $col_write::home
 if {![info exists ::column_build]} {
     gds write [file join $::layout_dir col_write.gds]
     quit -noprompt
