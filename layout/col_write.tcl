@@ -4,8 +4,8 @@
 
 namespace eval col_write {
     variable width  4.80
-    variable centre 2.40
     variable height 31.20
+    variable centre 2.40
 }
 
 if {![info exists ::layout_dir]} { set ::layout_dir build/layout }
@@ -90,9 +90,7 @@ proc col_write::strip {diff x0 y0 items {lvt 0} {mirror 0}} {
         if {$kind eq "g"} {
             set gate [list $x1 $y0 $x2 [expr {$y0 + $height}]]
             set poly [list $x1 [expr {$y0 - 0.13}] $x2 [expr {$y0 + $height + 0.13}]]
-            foreach layer {poly} {
-                if {$mirror} { pair poly {*}$poly } else { rect poly {*}$poly }
-            }
+            if {$mirror} { pair poly {*}$poly } else { rect poly {*}$poly }
             if {$lvt} {
                 if {$mirror} { pair nfetlvt {*}$gate } else { rect nfetlvt {*}$gate }
             }
@@ -114,14 +112,10 @@ proc col_write::strip {diff x0 y0 items {lvt 0} {mirror 0}} {
 }
 
 # contact stacks, each centred on (x, y)
-proc col_write::mcon {x y {horizontal 1}} {
+proc col_write::mcon {x y} {
     rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    if {$horizontal} {
-        rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-    } else {
-        rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
-    }
+    rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
 }
 
 proc col_write::via1 {x y {horizontal 0}} {
@@ -159,7 +153,7 @@ snap internal
 namespace eval col_write {
 
 # sense-node equalizer and precharge to VBL
-set eq [strip ndiff 1.085 0.45 {c {0.5 2.0} c {0.5 2.0} c {0.5 2.0} c} 1]
+strip ndiff 1.085 0.45 {c {0.5 2.0} c {0.5 2.0} c {0.5 2.0} c} 1
 rect poly 1.37 2.58 3.43 2.86
 pc 2.40 2.725
 rect li 2.315 2.56 2.485 3.25
@@ -182,6 +176,14 @@ mcon 2.085 3.895
 via1 2.085 3.90
 via2 2.085 3.90
 
+# substrate tap beside the equalizer
+rect psd 0.40 0.68 0.80 1.22
+rect psc 0.515 0.80 0.685 1.10
+rect li 0.515 0.72 0.685 1.18
+mcon 0.60 0.95
+rect m1 0.455 0.835 0.955 1.065
+via1 0.825 0.95
+via2 0.825 0.95
 
 # read switches, n side
 strip ndiff 0.25 5.05 {c {0.15 1.5} c {0.15 1.5} c {0.15 1.5} c {0.15 1.5} c} 1 1
@@ -212,7 +214,6 @@ pair li 0.74 9.25 1.77 9.42
 mcon 1.14 9.335
 mcon 3.66 9.335
 
-
 # rd_off from the inverter down to the p-side bar
 rect li 2.315 8.755 2.485 9.405
 mcon 2.40 9.32
@@ -222,7 +223,7 @@ rect li 2.69 9.235 2.86 10.12
 rect li 2.69 9.95 3.04 10.12
 rect li 2.87 9.95 3.04 10.62
 
-# p tap and vddp rail under logic
+# n tap and vddp rail under the logic
 rect nsd 0.35 9.70 4.45 9.99
 rect nsc 0.47 9.76 2.44 9.93
 rect nsc 3.33 9.76 4.33 9.93
@@ -300,15 +301,6 @@ rect m1 0.35 15.68 4.45 15.97
 foreach x {0.425 1.905 3.385 3.945} { mcon $x 15.825 }
 via1 0.825 15.825 1
 via2 0.825 15.825
-
-# substrate tap beside the equalizer
-rect psd 0.40 0.68 0.80 1.22
-rect psc 0.515 0.80 0.685 1.10
-rect li 0.515 0.72 0.685 1.18
-mcon 0.60 0.95
-rect m1 0.455 0.835 0.955 1.065
-via1 0.825 0.95
-via2 0.825 0.95
 
 # decision inverters, set_b chain on the bl side
 strip ndiff 0.28 16.25 {c {0.15 0.42} c}
@@ -556,7 +548,8 @@ foreach {net layer x y} {
 # ------------------------------------------------------------------------------
 
 select top cell
-property FIXED_BBOX [list 0 0 [expr {int(round(4.80 * 200))}] [expr {int(round($col_write::height * 200))}]]
+# outline in Magic's internal unit of 5 nm
+property FIXED_BBOX [list 0 0 [expr {int(round($col_write::width * 200))}] [expr {int(round($col_write::height * 200))}]]
 set col_write::home [pwd]
 cd $::layout_dir
 save col_write
