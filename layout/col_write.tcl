@@ -146,6 +146,7 @@ proc col_write::pc {x y} {
 # Cell
 # ------------------------------------------------------------------------------
 
+set col_write::snap_was [snap list]
 load col_write -silent
 select top cell
 erase *
@@ -554,6 +555,7 @@ set col_write::home [pwd]
 cd $::layout_dir
 save col_write
 cd $col_write::home
+snap $col_write::snap_was
 if {![info exists ::column_build]} {
     gds write [file join $::layout_dir col_write.gds]
     quit -noprompt
