@@ -5,6 +5,7 @@
 SHELL       := /bin/bash
 PDK_ROOT    ?= /opt/pdk
 XSCHEMRC    := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON      ?= python3
 BUILD       := build
 CONFIG      := signoff/microcache.toml
@@ -22,15 +23,15 @@ SCHEMATICS  := $(CELLS:%=xschem/%.sch)
 NETLISTS    := $(CELLS:%=$(BUILD)/xschem/%.spice)
 PLAIN       := $(CELLS:%=$(BUILD)/plain/%.spice)
 
-.PHONY: all deps netlists schematics benches rtl test bench signoff check crossings clean
+.PHONY: all deps netlists schematics benches rtl layout plots test bench signoff check crossings clean
 
-all: deps netlists rtl
+all: deps netlists rtl layout
 
 # Packages and tools every bench needs, checked as continuous integration does
 deps:
 	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
 	    $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
-	@for tool in ngspice xschem yosys signoff; do \
+	@for tool in ngspice xschem yosys magic signoff; do \
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 # ------------------------------------------------------------------------------
@@ -84,6 +85,31 @@ $(BUILD)/rtl/sram_ctrl_gates.v: rtl/sram_ctrl.sv rtl/synth.tcl
 
 $(BUILD)/rtl/sram_ctrl_gates.spice: $(BUILD)/rtl/sram_ctrl_gates.v rtl/write_gates.py
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) rtl/write_gates.py $< $@
+
+# ------------------------------------------------------------------------------
+# The drawn column
+# ------------------------------------------------------------------------------
+
+COLUMN_LEAVES := sram_cell bl_precharge col_write sense_amp
+
+layout: $(BUILD)/layout/column.gds $(BUILD)/column/column.spice
+
+$(BUILD)/layout/column.gds: $(wildcard layout/*.tcl)
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl < /dev/null > $(@D)/column.log 2>&1
+	@test -s $@ || { tail -40 $(@D)/column.log; echo "magic wrote no $@"; exit 1; }
+
+# The column's schematic for LVS, with its leaves
+$(BUILD)/column/column.spice: spice/column.sp $(COLUMN_LEAVES:%=$(BUILD)/plain/%.spice)
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+# Picture of the drawn column for the README
+plots: doc/column_layout.png
+
+doc/column_layout.png: $(BUILD)/layout/column.gds doc/plot_layout.py
+	$(PYTHON) doc/plot_layout.py $< $@
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

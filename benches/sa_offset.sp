@@ -136,6 +136,7 @@ let vhalf = v(vdda)[0] / 2
 meas tran q_delay trig v(sae) val=$&vhalf rise=2 targ v(q) val=$&vhalf rise=1 td=5n
 let q_delay_ns = q_delay * 1e9
 print q_delay_ns
+rusage all
 .endc
 
 .end

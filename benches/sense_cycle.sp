@@ -54,7 +54,8 @@ rwl15 wl15 wl_off 1k
 * Seven 20 ns cycles from 5 ns: reads of rows 0, 1, 0 and 1, a read with no row
 * open, a write of 1 into row 2 and its read. sae fires 0.25 ns after the row
 * opens and cuts it, and rs follows sae by 1.5 ns. In the read with no row
-* open, rs rises with sae, so that it always arrives before the decision.
+* open, rs rises 0.3 ns ahead of sae, so that it arrives before the decision at
+* every corner.
 vpre pre_src 0 pwl(0n {vdd} 5.2n {vdd} 5.3n 0 16n 0 16.1n {vdd} 25.2n {vdd} 25.3n 0 36n 0 36.1n
 + {vdd} 45.2n {vdd} 45.3n 0 56n 0 56.1n {vdd} 65.2n {vdd} 65.3n 0 76n 0 76.1n {vdd} 85.2n {vdd}
 + 85.3n 0 96n 0 96.1n {vdd} 105.2n {vdd} 105.3n 0 116n 0 116.1n {vdd} 125.2n {vdd} 125.3n 0 136n 0
@@ -70,12 +71,12 @@ vsae sae_src 0 pwl(0n 0 6.25n 0 6.35n {vdd} 15n {vdd} 15.1n 0 26.25n 0 26.35n {v
 + {vdd} 95n {vdd} 95.1n 0 126.25n 0 126.35n {vdd} 135n {vdd} 135.1n 0)
 rsae sae_src sae 500
 vrs rs_src 0 pwl(0n 0 7.75n 0 7.85n {vdd} 15.2n {vdd} 15.3n 0 27.75n 0 27.85n {vdd} 35.2n {vdd}
-+ 35.3n 0 47.75n 0 47.85n {vdd} 55.2n {vdd} 55.3n 0 67.75n 0 67.85n {vdd} 75.2n {vdd} 75.3n 0 86.25n
-+ 0 86.35n {vdd} 95.2n {vdd} 95.3n 0 127.75n 0 127.85n {vdd} 135.2n {vdd} 135.3n 0)
++ 35.3n 0 47.75n 0 47.85n {vdd} 55.2n {vdd} 55.3n 0 67.75n 0 67.85n {vdd} 75.2n {vdd} 75.3n 0 85.95n
++ 0 86.05n {vdd} 95.2n {vdd} 95.3n 0 127.75n 0 127.85n {vdd} 135.2n {vdd} 135.3n 0)
 rrs rs_src rs 500
 vrsb rs_b_src 0 pwl(0n {vdd} 7.75n {vdd} 7.85n 0 15.2n 0 15.3n {vdd} 27.75n {vdd} 27.85n 0 35.2n 0
 + 35.3n {vdd} 47.75n {vdd} 47.85n 0 55.2n 0 55.3n {vdd} 67.75n {vdd} 67.85n 0 75.2n 0 75.3n {vdd}
-+ 86.25n {vdd} 86.35n 0 95.2n 0 95.3n {vdd} 127.75n {vdd} 127.85n 0 135.2n 0 135.3n {vdd})
++ 85.95n {vdd} 86.05n 0 95.2n 0 95.3n {vdd} 127.75n {vdd} 127.85n 0 135.2n 0 135.3n {vdd})
 rrsb rs_b_src rs_b 500
 vwe we_en_src 0 pwl(0n 0 105.5n 0 105.6n {vdd} 115n {vdd} 115.1n 0)
 rwe we_en_src we_en 500
@@ -215,6 +216,7 @@ if q_end > vh
 end
 let follows = 1 - abs(pair_bit - q_bit)
 print undecided_ns toward_old_mv common_drop_mv follows
+rusage all
 .endc
 
 .end

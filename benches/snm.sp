@@ -20,6 +20,7 @@
 * Cell
 * ------------------------------------------------------------------------------
 
+.include ../build/plain/sram_cell.spice
 xcell     wl bl blb vdda 0 sram_cell
 
 * ------------------------------------------------------------------------------

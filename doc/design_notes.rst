@@ -240,3 +240,26 @@ below with its cause and its fix. Figures come from schematic simulations.
    340 uA. With the smaller switches the read share of the buckets was
    raised to 0.6/0.8, and VBL ended every restore phase within 18, 14 and
    25 mV of VDD/2 at ss_cold, sf_hot and ff_hot (macro bench, schematic).
+
+9 Column layout
+===============
+
+1. The first standalone GDS of sense_amp held the kit's SRAM macro cell of
+   the same name instead of the drawn block, because ``load sense_amp`` finds
+   that cell on Magic's search path. Every layout script now creates its cell
+   in memory with ``cellname create`` before loading it.
+2. ``save build/layout/CELL`` renames the cell to the path, and the GDS then
+   held no cell of the block's name. The scripts set the folder with
+   ``cellname filepath`` and save by name.
+3. The outline property FIXED_BBOX is read back in Magic's internal units
+   (0.005 um) but written in the .mag file at 0.01 um, so outlines taken from
+   ``box values`` came out twice the size. Each script gives the property in
+   um times 100, and column.tcl reads block heights from the property, not
+   from the bounding box, because the cell's shared rails overhang its
+   outline by 0.31 um.
+4. The cell's change of diffusion width from the 0.50 um access device to the
+   0.42 um pull-down costs 0.045 um of height beyond two-gate spacing (poly.7
+   and poly.4), and shapes at the shared top edge first failed metal-2
+   spacing against their flipped neighbour. A shape at a shared edge now
+   either reaches the edge and merges with its mirror or keeps half the
+   spacing rule from it.

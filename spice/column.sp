@@ -32,33 +32,4 @@ xwrite d we_en we_en_b pre pre_b rs rs_b set_b rst_b bl blb sa_bl sa_blb vbl vdd
 * sense amplifier
 xsense sa_bl sa_blb sae q set_b rst_b vddp vss sense_amp
 
-* bitline wire
-cwire_bl  bl  vss 10.0f
-cwire_blb blb vss 10.0f
-
-* wordline and control segments across the column
-cwire_wl0 wl0 vss 0.8f
-cwire_wl1 wl1 vss 0.8f
-cwire_wl2 wl2 vss 0.8f
-cwire_wl3 wl3 vss 0.8f
-cwire_wl4 wl4 vss 0.8f
-cwire_wl5 wl5 vss 0.8f
-cwire_wl6 wl6 vss 0.8f
-cwire_wl7 wl7 vss 0.8f
-cwire_wl8 wl8 vss 0.8f
-cwire_wl9 wl9 vss 0.8f
-cwire_wl10 wl10 vss 0.8f
-cwire_wl11 wl11 vss 0.8f
-cwire_wl12 wl12 vss 0.8f
-cwire_wl13 wl13 vss 0.8f
-cwire_wl14 wl14 vss 0.8f
-cwire_wl15 wl15 vss 0.8f
-cwire_pre pre vss 1.0f
-cwire_pre_b pre_b vss 1.0f
-cwire_we_en we_en vss 1.0f
-cwire_we_en_b we_en_b vss 1.0f
-cwire_sae sae vss 1.0f
-cwire_rs rs vss 1.0f
-cwire_rs_b rs_b vss 1.0f
-
 .ends column

@@ -13,10 +13,7 @@ HERE = Path(__file__).resolve().parent
 ROWS, BITS = 16, 16
 KIT = "sky130_fd_sc_hd__"
 
-# Estimated wire loads, held by the block whose layout carries the wire
-BITLINE_FF = 10.0        # 16 cell pitches of metal 2 with coupling
-WORDLINE_SEGMENT_FF = 0.8  # one column pitch of wordline
-CONTROL_SEGMENT_FF = 1.0   # one column pitch of pre, pre_b, we_en, we_en_b, sae
+# Estimated wire loads outside the drawn column
 PREDECODE_FF = 8.0       # a predecoded line along 16 rows
 ROW_STUB_FF = 2.0        # driver to the first column
 
@@ -37,11 +34,7 @@ def column():
     lines += ["* precharge and equalizer", "xpre pre pre_b bl blb vbl vdda vss bl_precharge", ""]
     lines += ["* array"] + [f"xcell{row} wl{row} bl blb vdda vss sram_cell" for row in range(ROWS)] + [""]
     lines += ["* write driver, read switches and restore", "xwrite d we_en we_en_b pre pre_b rs rs_b set_b rst_b bl blb sa_bl sa_blb vbl vddp vss col_write", ""]
-    lines += ["* sense amplifier", "xsense sa_bl sa_blb sae q set_b rst_b vddp vss sense_amp", ""]
-    lines += ["* bitline wire", f"cwire_bl  bl  vss {BITLINE_FF}f", f"cwire_blb blb vss {BITLINE_FF}f", ""]
-    lines += ["* wordline and control segments across the column"]
-    lines += [f"cwire_wl{row} wl{row} vss {WORDLINE_SEGMENT_FF}f" for row in range(ROWS)]
-    lines += [f"cwire_{net} {net} vss {CONTROL_SEGMENT_FF}f" for net in ("pre", "pre_b", "we_en", "we_en_b", "sae", "rs", "rs_b")]
+    lines += ["* sense amplifier", "xsense sa_bl sa_blb sae q set_b rst_b vddp vss sense_amp"]
     return lines + ["", ".ends column"]
 
 
