@@ -109,6 +109,8 @@ $(BUILD)/column/column.spice: spice/column.sp $(COLUMN_LEAVES:%=$(BUILD)/plain/%
 plots: doc/column_layout.png
 
 doc/column_layout.png: $(BUILD)/layout/column.gds doc/plot_layout.py
+	@$(PYTHON) -c "import klayout.lay" 2>/dev/null || \
+	    $(PYTHON) -m pip install --quiet --disable-pip-version-check klayout
 	$(PYTHON) doc/plot_layout.py $< $@
 
 # ------------------------------------------------------------------------------
