@@ -77,6 +77,35 @@ proc port_label {name layer x0 y0 x1 y1 index} {
     port make $index
 }
 
+# Port label over the top 0.33 um of a strap
+proc strap_label {net index} {
+    set x [dict get $::straps $net]
+    set high [lindex [dict get $::strap_ends $net] 1]
+    port_label $net metal3 [expr {$x - $::strap_width / 2}] [expr {$high - 0.33}] \
+        [expr {$x + $::strap_width / 2}] $high $index
+}
+
+# Via stacks of a block under the strap at x, as y pairs of their metal-3
+# enclosure, from its saved .mag. A pad with no via is only a port piece of
+# the block's own check and is left off the strap.
+proc block_pads {cell x} {
+    set handle [open [file join $::layout_dir $cell.mag]]
+    set text [read $handle]
+    close $handle
+    set pads {}
+    set layer ""
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {$layer ne "via2" || ![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
+            continue
+        }
+        if {abs(($x0 + $x1) * 0.0025 - $x) < 0.1} {
+            lappend pads [expr {$y0 * 0.005 - 0.065}] [expr {$y1 * 0.005 + 0.065}]
+        }
+    }
+    return $pads
+}
+
 # A net label that is not a port, for probes of inner nets
 proc net_label {name layer x0 y0 x1 y1} {
     box [um $x0] [um $y0] [um $x1] [um $y1]
@@ -153,9 +182,63 @@ set column_top [expr {$y + $precharge_height}]
 # Straps and gap tracks
 # ------------------------------------------------------------------------------
 
+# Each strap runs only from its lowest to its highest via stack, because a
+# strap along the whole column couples tens of fF into its neighbours.
+set placed [list sense_amp 0.0 col_write $write_bottom bl_precharge [expr {$array_top + $gap}]]
+set strap_ends {}
+foreach {net x} $straps {
+    set low  {}
+    set high {}
+    foreach {cell base} $placed {
+        foreach {y0 y1} [block_pads $cell $x] {
+            set y0 [expr {$base + $y0}]
+            set y1 [expr {$base + $y1}]
+            if {$low eq "" || $y0 < $low} { set low $y0 }
+            if {$high eq "" || $y1 > $high} { set high $y1 }
+        }
+    }
+    if {$net in {vss vdda}} {
+        if {$low eq "" || $array_bottom < $low} { set low $array_bottom }
+        if {$high eq "" || $array_top > $high} { set high $array_top }
+    }
+    dict set strap_ends $net [list $low $high]
+}
+
+# Over the array, pre and vbl move right into the room that vddp and pre_b
+# leave, so that pre keeps 0.93 um from its neighbours there. The jogs sit in
+# the gaps, vbl's below pre's at the bottom and above it at the top.
+set array_straps {pre 2.085 vbl 3.345}
+
+proc strap_piece {x low high} {
+    paint_rect metal3 [expr {$x - $::strap_width / 2}] $low [expr {$x + $::strap_width / 2}] $high
+}
+
+proc strap_jog {from to y} {
+    set left  [expr {min($from, $to) - $::strap_width / 2}]
+    set right [expr {max($from, $to) + $::strap_width / 2}]
+    paint_rect metal3 $left $y $right [expr {$y + $::strap_width}]
+}
+
 load column
 foreach {net x} $straps {
-    paint_rect metal3 [expr {$x - $strap_width / 2}] 0 [expr {$x + $strap_width / 2}] $column_top
+    lassign [dict get $strap_ends $net] low high
+    if {![dict exists $array_straps $net]} {
+        strap_piece $x $low $high
+        continue
+    }
+    set over [dict get $array_straps $net]
+    if {$net eq "vbl"} {
+        set lower [expr {$write_top}]
+        set upper [expr {$array_top + $gap - $strap_width}]
+    } else {
+        set lower [expr {$array_bottom - $strap_width}]
+        set upper [expr {$array_top}]
+    }
+    strap_piece $x $low [expr {$lower + $strap_width}]
+    strap_jog $x $over $lower
+    strap_piece $over $lower [expr {$upper + $strap_width}]
+    strap_jog $over $x $upper
+    strap_piece $x $upper $high
 }
 
 foreach {net x} $array_tracks {
@@ -189,9 +272,7 @@ for {set row 0} {$row < $rows} {incr row} {
 }
 
 foreach net {pre pre_b} {
-    set x [dict get $straps $net]
-    port_label $net metal3 [expr {$x - $strap_width / 2}] [expr {$column_top - 0.5}] \
-        [expr {$x + $strap_width / 2}] $column_top $index
+    strap_label $net $index
     incr index
 }
 
@@ -215,9 +296,7 @@ port_label q $layer $x0 $y0 $x1 $y1 $index
 incr index
 
 foreach net {vbl vdda vddp vss} {
-    set x [dict get $straps $net]
-    port_label $net metal3 [expr {$x - $strap_width / 2}] [expr {$column_top - 0.5}] \
-        [expr {$x + $strap_width / 2}] $column_top $index
+    strap_label $net $index
     incr index
 }
 
