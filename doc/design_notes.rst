@@ -263,3 +263,16 @@ below with its cause and its fix. Figures come from schematic simulations.
    spacing against their flipped neighbour. A shape at a shared edge now
    either reaches the edge and merges with its mirror or keeps half the
    spacing rule from it.
+5. The first column ran all six metal-3 straps over its whole 110 um height.
+   In the extracted column pre carried 33.5 fF and pre_b 29.4 fF of wiring
+   against an estimate of 1 fF, most of it to the neighbouring straps 0.3 um
+   away, and the macro's read current rose from 340.4 uA on the schematic
+   to 518.4 uA at tt. Each strap now runs only between its lowest and
+   highest via stack, and over the array pre and vbl move into the room
+   that vddp and pre_b leave, which took pre to 20.7 fF and pre_b to 1.0 fF.
+6. With the extracted load the pre line rose in about 4 ns at ss_cold, and
+   the sense nodes ended the restore phase after a write up to 106 mV from
+   VBL (pair_residue). The sense nodes had also followed the bitlines at the
+   start of each write, because we_en rose in 2 ns and the read switches
+   stayed closed until it did. The pre line is now driven by a buf_16 and
+   we_en by a buf_8 and an inv_8.

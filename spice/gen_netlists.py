@@ -66,7 +66,7 @@ def sram_core():
               "* up to 0.5 ns after sae falls, so sae reaches the NOR through a delay cell."]
     lines += [kit("dly_sae", "dlygate4sd3_1", "sae", "sae_late")]
     lines += [f"xnor_pre pre_b we_en_line wle sae_late vss vss vddp vddp pre_n {KIT}nor4_2"]
-    lines += [kit("buf_pre", "buf_16", "pre_n", "pre_line"), kit("inv_pre_b", "inv_8", "pre_n", "pre_b_line")]
+    lines += [kit("buf_pre", "buf_8", "pre_n", "pre_line"), kit("inv_pre_b", "inv_8", "pre_n", "pre_b_line")]
     lines += [kit("buf_wl_en", "buf_2", "wl_en", "wl_en_i"), kit("buf_rd_en", "buf_2", "rd_en", "rd_en_i"), ""]
     lines += ["* timing, decoder and reference", "xtiming wl_en_i rd_en_i wle sae rs rs_b vddp vss wl_timing"]
     lines += [f"xrows {' '.join(f'ai{bit}' for bit in reversed(range(4)))} wle {' '.join(wordlines)} vddp vss row_decoder"]

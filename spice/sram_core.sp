@@ -34,7 +34,7 @@ xinv_we_en we_en vss vss vddp vddp we_en_b_line sky130_fd_sc_hd__inv_8
 * up to 0.5 ns after sae falls, so sae reaches the NOR through a delay cell.
 xdly_sae sae vss vss vddp vddp sae_late sky130_fd_sc_hd__dlygate4sd3_1
 xnor_pre pre_b we_en_line wle sae_late vss vss vddp vddp pre_n sky130_fd_sc_hd__nor4_2
-xbuf_pre pre_n vss vss vddp vddp pre_line sky130_fd_sc_hd__buf_16
+xbuf_pre pre_n vss vss vddp vddp pre_line sky130_fd_sc_hd__buf_8
 xinv_pre_b pre_n vss vss vddp vddp pre_b_line sky130_fd_sc_hd__inv_8
 xbuf_wl_en wl_en vss vss vddp vddp wl_en_i sky130_fd_sc_hd__buf_2
 xbuf_rd_en rd_en vss vss vddp vddp rd_en_i sky130_fd_sc_hd__buf_2

@@ -8,14 +8,16 @@ holds the VBL rail, a StrongARM latch with an nfet_01v8_lvt input pair senses
 at the 0.75 V common mode, and a SystemVerilog controller sequences the core
 on the two phases of a 50 MHz clock.
 
-The leaf cells are xschem schematics and the upper levels are SPICE. The
+The leaf cells are xschem schematics and the upper levels are SPICE. One bit
+column (16 cells, precharge and equalizer, write and read switches, restore
+drivers and the sense amplifier) is drawn in Magic by Tcl scripts under
+layout/, and every macro-level bench simulates its extracted netlist. The
 controller is synthesised onto sky130_fd_sc_hd by Yosys, and the timing
 benches (access, read_current) simulate that gate-level netlist as the kit's
 transistor-level cells, so the read path is transistors from the clock pin to
 dout. The function benches co-simulate the controller's RTL in ngspice through
 d_cosim and Verilator, with bridge delays taken from the gate-level run at
-ss_cold. The column is not drawn yet, so every figure below comes from
-schematic netlists.
+ss_cold.
 
 ## 1 Block diagram
 
@@ -80,7 +82,44 @@ was drawn from vdda and 281.9 uA from vddp. VBL at the end of the restore
 phases sat within 8.4 to 25.5 mV of half supply over the five corners. The
 run's verdict was SIGNOFF OPEN: every failing item is on signoff/pending.
 
-## 3 Ports
+## 3 Layout
+
+The drawn column is 4.80 um wide and 110.02 um tall (528.1 um2). From the
+bottom it stacks sense_amp (32.30 um), col_write (31.00 um), sixteen cells
+of 1.67 um with alternate rows flipped so that neighbours share their rails,
+and bl_precharge (17.00 um), with 1 um between blocks. Each block is a Magic
+Tcl script of plain geometry under layout/, and layout/column.tcl places and
+joins them. The bitlines run on metal 2 at the column's edges, and the
+wordlines and the column's own control lines cross it on metal 1. vss, pre,
+vbl, vddp, pre_b and vdda reach the blocks on metal-3 straps, each of which
+runs only between its lowest and highest via stack. The StrongARM input pair
+and latch pairs are mirrored about the centre line, with dummies at the
+ends.
+
+signoff/column.toml judges the column alone (kind analog): DRC in the kit's
+KLayout deck and in Magic's full rules, LVS against the schematic column,
+capacitance extraction and one row, column_reads (the one-column bench
+benches/sense_cycle.sp at tt, ss_cold and ff_hot). The macro's configuration
+lists the column with its layout, so every macro-level bench simulates the
+extracted column. The extracted wiring on the main nets of one column is
+given in the following table (signoff extract, capacitance only).
+
+| Net | Wiring | Net | Wiring |
+|---|---|---|---|
+| bl | 16.0 fF | blb | 16.2 fF |
+| sa_bl | 12.1 fF | sa_blb | 10.6 fF |
+| set_b | 11.3 fF | rst_b | 10.1 fF |
+| pre | 20.7 fF | pre_b | 1.0 fF |
+| sae | 6.0 fF | wl (each) | 1.5 fF |
+
+The picture below is made by `make plots` (doc/plot_layout.py) from the
+column's GDS. The column is cut into four slices set side by side, the
+bottom slice (sense amplifier) on the left and the top slice (array and
+precharge) on the right.
+
+![Drawn column](doc/column_layout.png)
+
+## 4 Ports
 
 The macro's ports are listed in the following table. In SPICE each bus is
 spelled bit by bit, most significant bit first (addr3 to addr0).
@@ -109,7 +148,7 @@ exist once, in wl_timing. Inside sram_core the precharge enable is a kit NOR4
 of pre_b, the buffered we_en, wle and a delayed sae, so that precharge never
 overlaps a driven bitline, an open row or a read restore.
 
-## 4 Getting started
+## 5 Getting started
 
 Two commands set up and run the design. The first builds everything and runs
 the macro bench at the typical corner. The second is the test command, which
@@ -123,22 +162,23 @@ prints signoff/pending.
 A whole `make check` took 27 minutes on eight cores and 133 CPU
 minutes in all.
 
-## 5 Tools
+## 6 Tools
 
 The project needs these tools on PATH: `signoff` (the sign-off), ngspice 45
-with KLU and d_cosim, xschem, Yosys, Verilator, Python 3 with numpy, scipy and
+with KLU and d_cosim, xschem, Yosys, Verilator, Magic, Python 3 with numpy, scipy and
 pytest, and the SKY130 PDK under `$PDK_ROOT`. `make` checks the tools and
 installs the Python packages where they are missing. `signoff run` prints its verdict on its
 last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on signoff/pending.
 
-## 6 Source tree
+## 7 Source tree
 
 The folders follow the views of the macro.
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics, typed out by schgen.py from the device tables in desc/ |
+| layout/ | Magic Tcl scripts of the column's blocks and of the column |
 | spice/ | upper levels, typed out by gen_netlists.py, the controller bridges and the gate-level top |
 | rtl/ | sram_ctrl, its co-simulation wrapper, the Yosys script and the gate-level netlist writer |
 | benches/ | ngspice decks, macro-level ones typed out by gen_benches.py |
