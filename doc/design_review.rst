@@ -323,3 +323,67 @@ would take more than an hour of CPU, and stays listed in signoff/pending.
 
 The one-column bench benches/sense_cycle.sp runs at a 10 ps maximum step,
 because at 20 ps it stopped with "timestep too small" at sf_hot.
+
+5 Findings on the drawn column
+==============================
+
+The column was drawn, extracted and put back into the macro, and each
+macro-level bench was run once on the extracted column at each corner with
+``signoff sim signoff/microcache.toml BENCH --corner CORNER``. The findings
+are listed in the following table with the run that shows them. Figures are
+from the extracted column unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - high
+     - Six metal-3 straps over the whole column put 33.5 fF on pre and
+       29.4 fF on pre_b, and the read current rose to 518.4 uA at tt.
+     - Straps run only between their via stacks, and pre and vbl move apart
+       over the array.
+     - read_current (still missed, 457.0 uA with the buf_16 pre driver of
+       doc/attempts/read_current_2.rst), signoff/pending
+   * - D2
+     - high
+     - The sense nodes followed the bitlines at the start of each write,
+       because we_en rose in 2 ns, and after writes they ended the restore
+       phase up to 106 mV from VBL at ss_cold.
+     - we_en on a buf_8 and an inv_8.
+     - pair_residue: 3.3 mV at ss_cold, at most 0.34 mV elsewhere
+   * - D3
+     - high
+     - The StrongARM resolves slowly at ss_cold with 10 to 11 fF of wire on
+       set_b and rst_b and its inputs near 0.64 and 0.41 V. A faster
+       precharge turn-off (buf_16 on pre) lowered the inputs further and took
+       access to 5.36 ns.
+     - pre stays on a buf_8. Not mended otherwise.
+     - access_time: 4.97 ns at ss_cold, 4.67 ns at fs_cold, 2.26 ns at
+       sf_hot
+   * - D4
+     - high
+     - The sense-amplifier offset rose at the cold corners, to a sigma of
+       14.5 mV at fs_cold, with uneven coupling of the d and q tracks onto
+       the sense nodes inside sense_amp.
+     - Not mended.
+     - sa_offset, signoff/pending
+   * - D5
+     - medium
+     - VBL ends 35.3 mV high at ff_hot, because the buckets were sized on the
+       schematic column's estimated loads.
+     - Not mended.
+     - vbl_restore, signoff/pending
+   * - D6
+     - medium
+     - The standalone block checks let diffusion come 0.2 um from a side
+       edge, so two abutting columns would fail implant spacing.
+     - col_write keeps diffusion 0.315 um from its side edges. Two copies of
+       sram_cell and of col_write side by side passed DRC in scratch runs;
+       sense_amp and bl_precharge were not checked side by side.
+     - Not covered: only one column is drawn
