@@ -27,9 +27,9 @@ xcell14 wl14 bl blb vdda vss sram_cell
 xcell15 wl15 bl blb vdda vss sram_cell
 
 * write driver, read switches and restore
-xwrite d we_en we_en_b pre pre_b rs rs_b set_b rst_b bl blb sa_bl sa_blb vbl vddp vss col_write
+xwrite d we_en we_en_b pre pre_b rs rs_b s r bl blb sa_bl sa_blb vbl vddp vss col_write
 
 * sense amplifier
-xsense sa_bl sa_blb sae q set_b rst_b vddp vss sense_amp
+xsense sa_bl sa_blb sae q s r vddp vss sense_amp
 
 .ends column

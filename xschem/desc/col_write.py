@@ -5,7 +5,7 @@
 TITLE = "col_write  full-rail write driver, read switches, restore, sense-node equalizer"
 
 PORTS = [("d", "in"), ("we_en", "in"), ("we_en_b", "in"), ("pre", "in"), ("pre_b", "in"),
-         ("rs", "in"), ("rs_b", "in"), ("set_b", "in"), ("rst_b", "in"),
+         ("rs", "in"), ("rs_b", "in"), ("s", "in"), ("r", "in"),
          ("bl", "inout"), ("blb", "inout"), ("sa_bl", "inout"), ("sa_blb", "inout"),
          ("vbl", "inout"), ("vddp", "inout"), ("vss", "inout")]
 
@@ -44,19 +44,15 @@ DEVICES = [
     ("MRN2", "nfet_01v8_lvt", 6.00, 0.15, 1, "blb",    "rd_on",   "sa_blb", "vss",  "6 um for offset at ss_cold"),
     ("MRP2", "pfet_01v8",     6.00, 0.15, 1, "sa_blb", "rd_off",  "blb",    "vddp", "matches MRN2 charge, helps at tt and ff"),
 
-    # decision inverters, equal loads on set_b and rst_b
-    ("MIN1", "nfet_01v8",     0.42, 0.15, 1, "s",      "set_b",   "vss",    "vss",  "minimum, light load on set_b"),
-    ("MIP1", "pfet_01v8",     0.84, 0.15, 1, "s",      "set_b",   "vddp",   "vddp", "2x for pfet mobility"),
-    ("MIN2", "nfet_01v8",     0.42, 0.15, 1, "r",      "rst_b",   "vss",    "vss",  "matches MIN1"),
-    ("MIP2", "pfet_01v8",     0.84, 0.15, 1, "r",      "rst_b",   "vddp",   "vddp", "matches MIP1"),
-    ("MIN3", "nfet_01v8",     0.42, 0.15, 1, "s_b",    "s",       "vss",    "vss",  "keeps the restore pfet off set_b"),
+    # decision inverters on s and r from sense_amp
+    ("MIN3", "nfet_01v8",     0.42, 0.15, 1, "s_b",    "s",       "vss",    "vss",  "keeps the restore pfet off until a decision"),
     ("MIP3", "pfet_01v8",     0.84, 0.15, 1, "s_b",    "s",       "vddp",   "vddp", "2x for pfet mobility"),
     ("MIN4", "nfet_01v8",     0.42, 0.15, 1, "r_b",    "r",       "vss",    "vss",  "matches MIN3"),
     ("MIP4", "pfet_01v8",     0.84, 0.15, 1, "r_b",    "r",       "vddp",   "vddp", "matches MIP3"),
 
     # restore drivers, idle until the StrongARM decides
-    # Both StrongARM outputs stay high until it decides, so an unresolved
-    # column drives neither bitline. The rs devices sit at the rails and the
+    # Both StrongARM outputs stay high until it decides, so s and r stay low
+    # and an unresolved column drives neither bitline. The rs devices sit at the rails and the
     # decision devices on the pair. The other order left the inner nodes at
     # the previous read's levels, and rs shared them onto the pair before the
     # decision (85 mV toward the old data at ss_cold).

@@ -5,9 +5,13 @@
 TITLE = "sense_amp  StrongARM latch, matched inverters, kept output"
 
 PORTS = [("sa_bl", "in"), ("sa_blb", "in"), ("sae", "in"), ("q", "out"),
-         ("set_b", "out"), ("rst_b", "out"), ("vddp", "inout"), ("vss", "inout")]
+         ("s", "out"), ("r", "out"), ("vddp", "inout"), ("vss", "inout")]
 
-# set_b and rst_b drive equal inverters and equal pfet drivers only. A NAND SR
+# set_b and rst_b stay inside the block and drive equal inverters and equal
+# pfet drivers only. The restore drivers in col_write take s and r from the
+# inverters, because 10 to 11 fF of column wire on set_b and rst_b slowed the
+# decision and raised the offset sigma at fs_cold (14.5 mV against 11.9 mV
+# with that wire taken out of the extracted netlist). A NAND SR
 # latch on these nodes loaded them by the state of its own stacks, which gave
 # the amplifier a 7 mV hysteresis toward the previous read. The kept output
 # pair q and qx holds the result while sae is low.
@@ -42,7 +46,7 @@ DEVICES = [
     ("MC2",  "nfet_01v8_lvt", 2.00, 0.50, 1, "sa_blb", "sae",   "sa_blb", "vss", "matches MC1"),
 
     # output inverters
-    ("MSN",  "nfet_01v8",     0.42, 0.15, 1, "s",     "set_b",  "vss",   "vss",  "minimum, light load on set_b"),
+    ("MSN",  "nfet_01v8",     0.42, 0.15, 1, "s",     "set_b",  "vss",   "vss",  "minimum, light load on set_b, drives s to col_write"),
     ("MSP",  "pfet_01v8",     0.84, 0.15, 1, "s",     "set_b",  "vddp",  "vddp", "2x for pfet mobility"),
     ("MRN",  "nfet_01v8",     0.42, 0.15, 1, "r",     "rst_b",  "vss",   "vss",  "matches MSN"),
     ("MRP",  "pfet_01v8",     0.84, 0.15, 1, "r",     "rst_b",  "vddp",  "vddp", "matches MSP"),
