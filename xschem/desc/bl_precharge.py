@@ -37,14 +37,16 @@ DEVICES = [
     # the reference sinks little of it at 1.5 V. Each bucket is emptied to
     # ground in the access phase and shares charge with its bitline in the
     # restore phase. The series pairs keep connect and reset from overlapping.
+    # At 0.60 um the buckets left VBL 34.7 mV high after reads at ff_hot on
+    # the extracted column, whose bitlines carry more wire than the estimate.
     ("MCA1",  "nfet_01v8_lvt", 0.84, 0.50, 1, "bl",          "pre",   "bl_link",     "vss",  "connect, off first at the access"),
     ("MCB1",  "nfet_01v8_lvt", 0.84, 0.50, 1, "bl_link",     "pd",    "bl_bucket",   "vss",  "connect, on last at the restore"),
     ("MRA1",  "nfet_01v8",     0.42, 0.15, 1, "bl_bucket",   "pre_b", "bl_reset",    "vss",  "reset, off first at the restore"),
     ("MRB1",  "nfet_01v8",     0.42, 0.15, 1, "bl_reset",    "pd_b",  "vss",         "vss",  "reset, waits for the connect"),
-    ("MCAP1", "nfet_01v8_lvt", 0.60, 0.80, 1, "bl_bucket",   "vdda",  "bl_bucket",   "vss",  "about 4 fF of gate, the read share"),
+    ("MCAP1", "nfet_01v8_lvt", 0.90, 0.80, 1, "bl_bucket",   "vdda",  "bl_bucket",   "vss",  "about 6 fF of gate, read share on the drawn column"),
     ("MCA2",  "nfet_01v8_lvt", 0.84, 0.50, 1, "blb",         "pre",   "blb_link",    "vss",  "matches MCA1"),
     ("MCB2",  "nfet_01v8_lvt", 0.84, 0.50, 1, "blb_link",    "pd",    "blb_bucket",  "vss",  "matches MCB1"),
     ("MRA2",  "nfet_01v8",     0.42, 0.15, 1, "blb_bucket",  "pre_b", "blb_reset",   "vss",  "matches MRA1"),
     ("MRB2",  "nfet_01v8",     0.42, 0.15, 1, "blb_reset",   "pd_b",  "vss",         "vss",  "matches MRB1"),
-    ("MCAP2", "nfet_01v8_lvt", 0.60, 0.80, 1, "blb_bucket",  "vdda",  "blb_bucket",  "vss",  "matches MCAP1"),
+    ("MCAP2", "nfet_01v8_lvt", 0.90, 0.80, 1, "blb_bucket",  "vdda",  "blb_bucket",  "vss",  "matches MCAP1"),
 ]
