@@ -4,7 +4,7 @@
 
 namespace eval sense_amp {
     variable width  4.80
-    variable height 32.30
+    variable height 33.05
 }
 
 # ------------------------------------------------------------------------------
@@ -127,10 +127,10 @@ proc sense_amp::build {} {
     strap 0.825 0.85
     mcon 4.165 0.85
     via1 2.20 0.345 x x
-    rect m2 2.13 0.345 2.27 20.84
+    rect m2 2.13 0.345 2.27 21.59
 
     # vss spines
-    rect m1 0.45 0.75 0.82 31.745
+    rect m1 0.45 0.75 0.82 32.495
     rect m1 3.98 0.75 4.35 17.00
 
     # Tail and sae capacitors
@@ -229,172 +229,173 @@ proc sense_amp::build {} {
 
     # Latch pfets with end dummies
     set y0 18.57
-    fet pdiff pfet 0.40 $y0 0.75 {0.28 0.34 0.28 0.34 0.28 0.34 0.28 0.34 0.28 0.34 0.28 0.34 0.28}
+    fet pdiff pfet 0.40 $y0 1.5 {0.28 0.34 0.28 0.34 0.28}
+    fet pdiff pfet 2.88 $y0 1.5 {0.28 0.34 0.28 0.34 0.28}
     rect poly 1.30 18.365 1.64 18.44
-    rect poly 1.92 18.365 2.26 18.44
-    rect poly 2.54 17.935 2.88 18.44
     rect poly 3.16 17.935 3.50 18.44
-    mirror poly 0.68 19.45 1.02 19.805
-    polycontact 0.85 19.64 x
-    polycontact 3.95 19.64 x
-    mirror li 0.455 19.555 1.245 19.725
-    mirror li 0.455 19.30 0.625 19.725
-    mirror li 1.075 19.30 1.245 19.98
-    rect m1 0.96 19.75 3.84 20.04
-    mcon 1.16 19.895
-    mcon 3.64 19.895
-    rect li 2.315 19.30 2.485 20.10
-    mcon 2.40 19.895
-    strap 2.715 19.895 0
+    mirror poly 0.68 20.20 1.02 20.555
+    polycontact 0.85 20.39 x
+    polycontact 3.95 20.39 x
+    mirror li 0.455 20.305 1.245 20.475
+    mirror li 0.455 20.05 0.625 20.475
+    mirror li 1.075 20.05 1.245 20.73
+    rect m1 0.96 20.50 3.84 20.79
+    mcon 1.16 20.645
+    mcon 3.64 20.645
+    rect li 2.315 20.05 2.485 20.85
+    mcon 2.40 20.645
+    strap 2.715 20.645 0
 
     # Reset pfets
-    set y0 20.10
+    set y0 20.85
     fet pdiff pfet 1.83 $y0 0.42 {0.28 0.15 0.28 0.15 0.28}
-    rect li 1.695 19.30 1.865 20.00
-    rect li 1.695 19.83 2.055 20.00
-    rect li 1.885 19.83 2.055 20.10
-    rect li 2.935 19.30 3.105 20.00
-    rect li 2.745 19.83 3.105 20.00
-    rect li 2.745 19.83 2.915 20.10
-    rect poly 2.11 20.60 2.69 21.005
-    polycontact 2.40 20.84 x
-    mcon 2.40 20.84
-    via1 2.20 20.84 x x
-    rect m1 2.04 20.695 2.53 20.985
+    rect li 1.695 20.05 1.865 20.75
+    rect li 1.695 20.58 2.055 20.75
+    rect li 1.885 20.58 2.055 20.85
+    rect li 2.935 20.05 3.105 20.75
+    rect li 2.745 20.58 3.105 20.75
+    rect li 2.745 20.58 2.915 20.85
+    rect poly 2.11 21.35 2.69 21.755
+    polycontact 2.40 21.59 x
+    mcon 2.40 21.59
+    via1 2.20 21.59 x x
+    rect m1 2.04 21.445 2.53 21.735
 
     # Well tap and second vddp strap
-    tap nsd 0.96 3.84 21.40
-    strap 2.715 21.40
-    rect m3 2.55 19.50 2.88 21.80
+    tap nsd 0.96 3.84 22.15
+    strap 2.715 22.15
+    rect m3 2.55 20.25 2.88 22.55
 
     # s and r inverter pfets
-    set y0 22.15
+    set y0 22.90
     fet pdiff pfet 1.83 $y0 0.84 {0.28 0.15 0.28 0.15 0.28}
-    rect poly 1.355 21.69 2.26 21.96
-    rect poly 2.11 21.96 2.26 22.02
-    rect poly 2.54 21.69 3.445 21.96
-    rect poly 2.54 21.96 2.69 22.02
-    polycontact 1.52 21.825 x
-    polycontact 3.28 21.825 x
-    mcon 1.52 21.825
-    mcon 3.28 21.825
-    via1 1.52 21.825 x y
-    via1 3.28 21.825 x y
-    rect li 2.315 21.515 2.485 22.15
-    rect li 1.885 23.01 2.055 23.525
-    rect li 2.745 23.01 2.915 23.525
-    mcon 1.97 23.44
-    mcon 2.83 23.44
-    via1 1.97 23.44 y y
-    via1 2.83 23.44 y y
-    rect m2 1.90 23.44 2.04 30.61
-    rect m2 2.76 23.44 2.90 30.61
+    rect poly 1.355 22.44 2.26 22.71
+    rect poly 2.11 22.71 2.26 22.77
+    rect poly 2.54 22.44 3.445 22.71
+    rect poly 2.54 22.71 2.69 22.77
+    polycontact 1.52 22.575 x
+    polycontact 3.28 22.575 x
+    mcon 1.52 22.575
+    mcon 3.28 22.575
+    via1 1.52 22.575 x y
+    via1 3.28 22.575 x y
+    rect li 2.315 22.265 2.485 22.90
+    rect li 1.885 23.76 2.055 24.275
+    rect li 2.745 23.76 2.915 24.275
+    mcon 1.97 24.19
+    mcon 2.83 24.19
+    via1 1.97 24.19 y y
+    via1 2.83 24.19 y y
+    rect m2 1.90 24.19 2.04 31.36
+    rect m2 2.76 24.19 2.90 31.36
 
     # q and qx drivers
-    set y0 23.79
+    set y0 24.54
     fet pdiff pfet 1.83 $y0 1.5 {0.28 0.15 0.28 0.15 0.28}
-    rect poly 1.355 23.33 2.26 23.60
-    rect poly 2.11 23.60 2.26 23.66
-    rect poly 2.54 23.33 3.445 23.60
-    rect poly 2.54 23.60 2.69 23.66
-    polycontact 1.52 23.465 x
-    polycontact 3.28 23.465 x
-    mcon 1.52 23.465
-    mcon 3.28 23.465
-    via1 1.52 23.465 y y
-    via1 3.28 23.465 y y
-    rect li 2.315 23.01 2.485 23.79
+    rect poly 1.355 24.08 2.26 24.35
+    rect poly 2.11 24.35 2.26 24.41
+    rect poly 2.54 24.08 3.445 24.35
+    rect poly 2.54 24.35 2.69 24.41
+    polycontact 1.52 24.215 x
+    polycontact 3.28 24.215 x
+    mcon 1.52 24.215
+    mcon 3.28 24.215
+    via1 1.52 24.215 y y
+    via1 3.28 24.215 y y
+    rect li 2.315 23.76 2.485 24.54
 
     # Keeper pfets
-    set y0 25.76
+    set y0 26.51
     fet pdiff pfet 1.68 $y0 0.42 {0.28 0.30 0.28 0.30 0.28}
-    mirror li 1.735 25.27 2.055 25.74
-    rect li 2.315 25.27 2.485 25.76
-    box 2.315um 26.12um 2.485um 26.20um
+    mirror li 1.735 26.02 2.055 26.49
+    rect li 2.315 26.02 2.485 26.51
+    box 2.315um 26.87um 2.485um 26.95um
     erase li
-    rect li 2.235 25.82 2.565 26.12
+    rect li 2.235 26.57 2.565 26.87
 
     # Keeper gates
-    rect poly 1.96 26.31 2.26 27.20
-    rect poly 2.54 26.31 2.84 27.20
-    polycontact 2.19 26.505 y
-    polycontact 2.61 27.045 y
-    rect li 1.735 26.18 1.905 27.33
-    rect li 2.895 26.18 3.065 27.33
-    mcon 2.19 26.505
-    mcon 2.98 26.505
-    rect m1 2.045 26.36 3.125 26.65
-    mcon 1.82 27.045
-    mcon 2.61 27.045
-    rect m1 1.675 26.90 4.50 27.19
-    via1 4.50 27.045 y y
-    rect m2 4.40 0 4.60 27.045
+    rect poly 1.96 27.06 2.26 27.95
+    rect poly 2.54 27.06 2.84 27.95
+    polycontact 2.19 27.255 y
+    polycontact 2.61 27.795 y
+    rect li 1.735 26.93 1.905 28.08
+    rect li 2.895 26.93 3.065 28.08
+    mcon 2.19 27.255
+    mcon 2.98 27.255
+    rect m1 2.045 27.11 3.125 27.40
+    mcon 1.82 27.795
+    mcon 2.61 27.795
+    rect m1 1.675 27.65 4.50 27.94
+    via1 4.50 27.795 y y
+    rect m2 4.40 0 4.60 27.795
 
     # Keeper nfets
-    set y0 27.33
+    set y0 28.08
     fet ndiff nfet 1.68 $y0 0.42 {0.28 0.30 0.28 0.30 0.28}
-    mirror li 1.735 27.73 2.055 28.20
+    mirror li 1.735 28.48 2.055 28.95
     # Trim the li end below the vss contact to clear the keeper gate contact.
-    box 2.315um 27.31um 2.485um 27.39um
+    box 2.315um 28.06um 2.485um 28.14um
     erase li
-    rect li 2.235 27.39 2.565 27.69
+    rect li 2.235 28.14 2.565 28.44
 
     # q and qx pulldowns
-    set y0 28.22
+    set y0 28.97
     fet ndiff nfet 1.83 $y0 1.0 {0.28 0.15 0.28 0.15 0.28}
-    rect li 2.315 27.77 2.485 28.22
-    rect poly 1.635 29.36 2.26 29.63
-    rect poly 2.11 29.35 2.26 29.36
-    rect poly 2.54 29.79 3.165 30.06
-    rect poly 2.54 29.35 2.69 29.79
-    polycontact 1.80 29.495 x
-    polycontact 3.00 29.925 x
-    mcon 1.80 29.495
-    via1 2.83 29.495 x y
-    rect m1 1.655 29.35 2.99 29.64
-    mcon 3.00 29.925
-    via1 1.97 29.925 x y
-    rect m1 1.81 29.78 3.145 30.07
-    rect li 2.315 29.24 2.485 30.40
+    rect li 2.315 28.52 2.485 28.97
+    rect poly 1.635 30.11 2.26 30.38
+    rect poly 2.11 30.10 2.26 30.11
+    rect poly 2.54 30.54 3.165 30.81
+    rect poly 2.54 30.10 2.69 30.54
+    polycontact 1.80 30.245 x
+    polycontact 3.00 30.675 x
+    mcon 1.80 30.245
+    via1 2.83 30.245 x y
+    rect m1 1.655 30.10 2.99 30.39
+    mcon 3.00 30.675
+    via1 1.97 30.675 x y
+    rect m1 1.81 30.53 3.145 30.82
+    rect li 2.315 29.99 2.485 31.15
 
     # s and r inverter nfets
-    set y0 30.40
+    set y0 31.15
     fet ndiff nfet 1.83 $y0 0.42 {0.28 0.15 0.28 0.15 0.28}
-    mcon 1.97 30.61
-    mcon 2.83 30.61
-    via1 1.97 30.61 x y
-    via1 2.83 30.61 x y
-    rect poly 1.355 30.96 2.26 31.23
-    rect poly 2.11 30.95 2.26 30.96
-    rect poly 2.54 30.96 3.445 31.23
-    rect poly 2.54 30.95 2.69 30.96
-    polycontact 1.52 31.095 x
-    polycontact 3.28 31.095 x
-    mcon 1.52 31.095
-    mcon 3.28 31.095
-    via1 1.52 31.095 x y
-    via1 3.28 31.095 x y
-    rect li 2.315 30.84 2.485 31.60
+    mcon 1.97 31.36
+    mcon 2.83 31.36
+    via1 1.97 31.36 x y
+    via1 2.83 31.36 x y
+    rect poly 1.355 31.71 2.26 31.98
+    rect poly 2.11 31.70 2.26 31.71
+    rect poly 2.54 31.71 3.445 31.98
+    rect poly 2.54 31.70 2.69 31.71
+    polycontact 1.52 31.845 x
+    polycontact 3.28 31.845 x
+    mcon 1.52 31.845
+    mcon 3.28 31.845
+    via1 1.52 31.845 x y
+    via1 3.28 31.845 x y
+    rect li 2.315 31.59 2.485 32.35
 
     # Top substrate tap
-    tap psd 0.50 4.30 31.60
-    mcon 0.63 31.60
+    tap psd 0.50 4.30 32.35
+    mcon 0.63 32.35
 
     # Wells
-    rect nwell 0.20 18.10 4.60 26.90
+    rect nwell 0.20 18.10 4.60 27.65
 
     # Vertical metal-2 tracks
     # d only passes through here, unlabelled, and the column labels and joins it.
-    # set_b and rst_b step inward below the top edge to clear the vddp strap stacks.
+    # set_b and rst_b end at the s and r inverter gates to keep the column wire off the latch outputs.
     rect m2 0.20 0 0.40 $H
     rect m2 1.04 2.60 1.24 $H
     rect m2 3.56 2.60 3.76 $H
-    rect m2 1.67 31.70 1.87 $H
-    rect m2 1.45 31.70 1.87 31.90
-    rect m2 1.45 17.80 1.59 31.90
-    rect m2 2.93 31.70 3.13 $H
-    rect m2 2.93 31.70 3.35 31.90
-    rect m2 3.21 18.23 3.35 31.90
+    rect m2 1.45 17.80 1.59 31.845
+    rect m2 3.21 18.23 3.35 31.845
+    rect m2 1.90 31.36 2.04 32.65
+    rect m2 1.67 32.45 2.04 32.65
+    rect m2 1.67 32.45 1.87 $H
+    rect m2 2.76 31.36 2.90 32.65
+    rect m2 2.76 32.45 3.13 32.65
+    rect m2 2.93 32.45 3.13 $H
 
     # Strap pieces and ports
     rect m3 0.66 0.50 0.99 1.30
@@ -402,8 +403,8 @@ proc sense_amp::build {} {
     pin vddp  m3 2.55 19.50 2.88 21.80
     pin sae   m1 0 0.20 $width 0.49
     pin sa_bl  m2 1.04 [expr {$H - 0.20}] 1.24 $H
-    pin set_b  m2 1.67 [expr {$H - 0.20}] 1.87 $H
-    pin rst_b  m2 2.93 [expr {$H - 0.20}] 3.13 $H
+    pin s      m2 1.67 [expr {$H - 0.20}] 1.87 $H
+    pin r      m2 2.93 [expr {$H - 0.20}] 3.13 $H
     pin sa_blb m2 3.56 [expr {$H - 0.20}] 3.76 $H
     pin q      m2 4.40 0 4.60 0.20
 
