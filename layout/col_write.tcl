@@ -302,41 +302,25 @@ foreach x {0.445 1.905 3.385 3.925} { mcon $x 16.825 }
 via1 0.825 16.825 1
 via2 0.825 16.825
 
-# decision inverters, set_b chain on the bl side
-strip ndiff 0.32 17.25 {c {0.15 0.42} c} 0 0 0.04
+# decision inverters, s_b on the bl side and r_b on the blb side
 strip ndiff 1.27 17.25 {c {0.15 0.42} c}
 strip ndiff 2.81 17.25 {c {0.15 0.42} c}
-strip ndiff 3.80 17.25 {c {0.15 0.42} c} 0 0 0.04
-strip pdiff 0.32 19.13 {c {0.15 0.84} c} 0 0 0.04
 strip pdiff 1.27 19.13 {c {0.15 0.84} c}
 strip pdiff 2.81 19.13 {c {0.15 0.84} c}
-strip pdiff 3.80 19.13 {c {0.15 0.84} c} 0 0 0.04
-foreach x {0.66 1.63 3.17 4.14} { rect poly [expr {$x - 0.075}] 17.67 [expr {$x + 0.075}] 19.13 }
-foreach x {0.53 1.50 3.30 4.27} { pc $x 18.03 }
-foreach x {0.875 1.845 2.955 3.925} { rect li [expr {$x - 0.085}] 17.67 [expr {$x + 0.085}] 19.13 }
-foreach x {0.445 1.415 3.385 4.355} { rect li [expr {$x - 0.085}] 16.91 [expr {$x + 0.085}] 17.27 }
-foreach x {0.445 1.415 3.385 4.355} { rect li [expr {$x - 0.085}] 19.95 [expr {$x + 0.085}] 20.48 }
+foreach x {1.63 3.17} { rect poly [expr {$x - 0.075}] 17.67 [expr {$x + 0.075}] 19.13 }
+foreach x {1.50 3.30} { pc $x 18.03 }
+foreach x {1.845 2.955} { rect li [expr {$x - 0.085}] 17.67 [expr {$x + 0.085}] 19.13 }
+foreach x {1.415 3.385} { rect li [expr {$x - 0.085}] 16.91 [expr {$x + 0.085}] 17.27 }
+foreach x {1.415 3.385} { rect li [expr {$x - 0.085}] 19.95 [expr {$x + 0.085}] 20.48 }
 
-# set_b and rst_b in, s and r across to the second stage
-rect li 0.445 17.865 0.615 18.535
-mcon 0.53 18.45
-via1 3.24 18.45 1
-rect m1 0.385 18.335 3.40 18.565
-rect li 4.185 17.865 4.355 18.535
-mcon 4.27 18.45
-via1 3.70 18.45 1
-rect m1 3.54 18.335 4.415 18.565
-rect li 0.79 18.365 1.585 18.535
+# s and r from their tracks into the inverters
 rect li 1.415 17.865 1.585 18.535
-rect li 3.215 18.365 4.01 18.535
-rect li 3.215 17.865 3.385 18.535
-
-# s and r up to the restore drivers
-mcon 0.875 18.85
-rect m1 0.73 18.735 3.40 18.965
-via1 3.24 18.85 1
-mcon 3.925 18.85
-rect m1 3.54 18.735 4.07 18.965
+mcon 1.50 18.45
+rect m1 1.355 18.335 3.40 18.565
+via1 3.24 18.45 1
+rect li 3.215 17.865 3.385 18.935
+mcon 3.30 18.85
+rect m1 3.155 18.735 3.86 18.965
 via1 3.70 18.85 1
 
 # n tap and vddp rail between the decision inverters and the restore pfets
@@ -507,19 +491,17 @@ rect m2 1.70 4.225 1.84 12.16
 via1 1.77 12.00
 rect m1 1.64 11.885 3.37 12.115
 via1 3.24 12.00
-rect m2 3.17 11.84 3.31 18.58
+rect m2 3.17 11.84 3.31 27.495
 rect m2 2.93 0 3.13 0.45
 rect m2 2.93 0.31 3.17 0.45
 rect m2 3.03 0.31 3.17 11.27
 rect m2 3.03 11.13 3.73 11.27
-rect m2 3.59 11.13 3.73 18.58
+rect m2 3.59 11.13 3.73 27.895
 rect m2 2.295 4.29 2.435 14.64
 rect m2 1.13 14.32 1.27 25.915
 rect m2 4.01 14.72 4.15 25.915
 rect m2 1.51 13.92 1.65 28.73
 rect m2 1.93 13.92 2.07 25.09
-rect m2 3.17 18.72 3.31 27.495
-rect m2 3.59 18.72 3.73 27.895
 rect m2 0.20 7.16 0.40 $col_write::height
 rect m2 4.40 7.16 4.60 $col_write::height
 
@@ -532,8 +514,8 @@ rect m3 3.18 11.00 3.51 12.00
 
 # ports
 foreach {net layer x y} {
-    d      m2 0.30 0.10   sa_bl  m2 1.14 0.10   set_b m2 1.77 0.10
-    rst_b  m2 3.03 0.10   sa_blb m2 3.66 0.10
+    d      m2 0.30 0.10   sa_bl  m2 1.14 0.10   s      m2 1.77 0.10
+    r      m2 3.03 0.10   sa_blb m2 3.66 0.10
     bl     m2 0.30 30.94  blb    m2 4.50 30.94
     rs_b   m1 0.10 23.76  we_en_b m1 0.10 24.16  we_en m1 0.10 24.56  rs m1 0.10 24.96
     vss    m3 0.825 20.6  pre    m3 1.455 20.6  vbl  m3 2.085 3.58
