@@ -4,7 +4,7 @@
 
 namespace eval bl_precharge {
     variable width  4.80
-    variable height 17.00
+    variable height 17.30
 }
 
 # ------------------------------------------------------------------------------
@@ -169,132 +169,132 @@ proc bl_precharge::build {} {
     mcon 3.14 6.065
     rect m1 1.515 5.92 3.285 6.21
     via1 2.50 6.065 x y
-    rect m2 2.43 2.675 2.57 11.63
+    rect m2 2.43 2.675 2.57 11.93
     mirror li 1.965 5.79 2.135 6.60
 
     # Bucket capacitors
-    fet ndiff nfetlvt 0.83 6.60 0.6 {0.28 0.80 0.28}
-    fet ndiff nfetlvt 2.61 6.60 0.6 {0.28 0.80 0.28}
-    mirror li 0.885 7.22 2.135 7.39
-    mirror poly 1.11 7.20 1.91 7.60
-    polycontact 1.51 7.70 x
-    polycontact 3.29 7.70 x
-    mcon 1.51 7.70
-    mcon 3.29 7.70
-    rect m1 1.365 7.555 4.135 7.845
-    strap 3.975 7.70 0
-    mirror li 1.965 7.39 2.135 8.20
+    fet ndiff nfetlvt 0.83 6.60 0.9 {0.28 0.80 0.28}
+    fet ndiff nfetlvt 2.61 6.60 0.9 {0.28 0.80 0.28}
+    mirror li 0.885 7.52 2.135 7.69
+    mirror poly 1.11 7.50 1.91 7.90
+    polycontact 1.51 8.00 x
+    polycontact 3.29 8.00 x
+    mcon 1.51 8.00
+    mcon 3.29 8.00
+    rect m1 1.365 7.855 4.135 8.145
+    strap 3.975 8.00 0
+    mirror li 1.965 7.69 2.135 8.50
 
     # Bucket reset switches
-    fet ndiff nfet 1.05 8.20 0.42 {0.28 0.15 0.28 0.15 0.28}
-    fet ndiff nfet 2.61 8.20 0.42 {0.28 0.15 0.28 0.15 0.28}
-    mcon 1.19 8.41
-    mcon 3.61 8.41
-    rect m1 0.665 8.265 3.755 8.555
-    strap 0.825 8.41 0
-    mirror poly 1.76 8.75 1.91 8.84
-    rect poly 1.76 8.84 3.04 9.11
-    polycontact 2.40 8.975 x
-    mcon 2.40 8.975
-    rect m1 2.255 8.83 3.505 9.12
-    strap 3.345 8.975 0
-    mirror poly 1.33 8.75 1.48 9.32
-    rect poly 1.33 9.32 3.47 9.59
-    polycontact 2.93 9.455 x
-    mcon 2.93 9.455
-    via1 2.93 9.455 y y
+    fet ndiff nfet 1.05 8.50 0.42 {0.28 0.15 0.28 0.15 0.28}
+    fet ndiff nfet 2.61 8.50 0.42 {0.28 0.15 0.28 0.15 0.28}
+    mcon 1.19 8.71
+    mcon 3.61 8.71
+    rect m1 0.665 8.565 3.755 8.855
+    strap 0.825 8.71 0
+    mirror poly 1.76 9.05 1.91 9.14
+    rect poly 1.76 9.14 3.04 9.41
+    polycontact 2.40 9.275 x
+    mcon 2.40 9.275
+    rect m1 2.255 9.13 3.505 9.42
+    strap 3.345 9.275 0
+    mirror poly 1.33 9.05 1.48 9.62
+    rect poly 1.33 9.62 3.47 9.89
+    polycontact 2.93 9.755 x
+    mcon 2.93 9.755
+    via1 2.93 9.755 y y
 
     # Substrate tap
-    tap psd 0.45 4.35 9.95
-    strap 0.825 9.95
+    tap psd 0.45 4.35 10.25
+    strap 0.825 10.25
 
     # pd and pd_b pulldowns
-    fet ndiff nfet 1.44 10.40 0.42 {0.28 0.50 0.28 0.15 0.28 0.15 0.28}
-    rect li 2.275 10.0 2.445 10.40
-    rect li 3.135 10.0 3.305 10.40
-    rect poly 2.50 10.93 3.34 11.36
-    polycontact 3.20 11.195 y
-    mcon 3.20 11.195
-    via1 2.93 11.195 x y
-    rect m1 2.77 11.05 3.345 11.34
-    polycontact 1.97 11.095 y
-    mcon 1.97 11.095
-    rect m1 1.295 10.95 2.115 11.24
-    strap 1.455 11.095 0
-    rect li 1.495 10.84 1.665 11.605
-    rect li 1.495 11.435 2.055 11.605
-    rect li 1.885 11.435 2.055 11.80
-    rect li 2.705 10.84 2.915 11.80
-    mcon 2.80 11.63
-    via1 2.50 11.63 x y
-    rect m1 2.34 11.485 2.945 11.775
+    fet ndiff nfet 1.44 10.70 0.42 {0.28 0.50 0.28 0.15 0.28 0.15 0.28}
+    rect li 2.275 10.30 2.445 10.70
+    rect li 3.135 10.30 3.305 10.70
+    rect poly 2.50 11.23 3.34 11.66
+    polycontact 3.20 11.495 y
+    mcon 3.20 11.495
+    via1 2.93 11.495 x y
+    rect m1 2.77 11.35 3.345 11.64
+    polycontact 1.97 11.395 y
+    mcon 1.97 11.395
+    rect m1 1.295 11.25 2.115 11.54
+    strap 1.455 11.395 0
+    rect li 1.495 11.14 1.665 11.905
+    rect li 1.495 11.735 2.055 11.905
+    rect li 1.885 11.735 2.055 12.10
+    rect li 2.705 11.14 2.915 12.10
+    mcon 2.80 11.93
+    via1 2.50 11.93 x y
+    rect m1 2.34 11.785 2.945 12.075
 
     # pd and pd_b pullups
-    fet pdiff pfet 1.40 11.80 0.84 {0.28 0.15 0.28 0.15 0.28 0.15 0.28 0.15 0.28}
-    mcon 1.54 12.22
-    mcon 2.40 12.22
-    mcon 3.26 12.22
-    rect m1 1.395 12.075 4.135 12.365
-    strap 3.975 12.22 0
-    rect poly 1.29 12.77 2.26 13.15
-    polycontact 1.455 13.015 x
-    strap 1.455 13.015
-    rect poly 2.54 12.77 3.12 13.15
-    polycontact 2.93 13.015 x
-    mcon 2.93 13.015
-    rect m1 2.785 12.87 3.075 13.64
-    rect li 1.885 12.66 2.055 13.58
-    mcon 1.97 13.495
-    rect m1 1.825 13.35 3.075 13.64
-    via1 2.93 13.495 y y
-    rect m2 2.86 9.455 3.00 13.495
+    fet pdiff pfet 1.40 12.10 0.84 {0.28 0.15 0.28 0.15 0.28 0.15 0.28 0.15 0.28}
+    mcon 1.54 12.52
+    mcon 2.40 12.52
+    mcon 3.26 12.52
+    rect m1 1.395 12.375 4.135 12.665
+    strap 3.975 12.52 0
+    rect poly 1.29 13.07 2.26 13.45
+    polycontact 1.455 13.315 x
+    strap 1.455 13.315
+    rect poly 2.54 13.07 3.12 13.45
+    polycontact 2.93 13.315 x
+    mcon 2.93 13.315
+    rect m1 2.785 13.17 3.075 13.94
+    rect li 1.885 12.96 2.055 13.88
+    mcon 1.97 13.795
+    rect m1 1.825 13.65 3.075 13.94
+    via1 2.93 13.795 y y
+    rect m2 2.86 9.755 3.00 13.795
 
     # Precharge and equalizer pfets
-    rect poly 0.68 13.36 4.12 13.63
-    polycontact 2.93 13.495 x
-    mcon 2.93 13.495
-    fet pdiff pfet 0.40 13.85 0.5 {0.28 0.15 0.28}
-    fet pdiff pfet 3.69 13.85 0.5 {0.28 0.15 0.28}
-    fet pdiff pfet 2.045 13.85 2.0 {0.28 0.15 0.28}
-    rect poly 0.68 13.63 0.83 13.72
-    rect poly 2.325 13.63 2.475 13.72
-    rect poly 3.97 13.63 4.12 13.72
-    mcon 0.54 14.10
-    mcon 2.185 14.10
-    via1 0.30 14.10 y y
-    rect m1 0.17 13.955 2.33 14.245
-    mcon 4.26 14.10
-    mcon 2.615 14.10
-    via1 4.50 14.10 y y
-    rect m1 2.47 13.955 4.63 14.245
-    mirror li 0.885 14.35 1.055 14.80
-    mcon 0.97 14.70
-    mcon 3.83 14.70
-    rect m1 0.825 14.555 3.975 14.845
-    strap 2.085 14.70 0
+    rect poly 0.68 13.66 4.12 13.93
+    polycontact 2.93 13.795 x
+    mcon 2.93 13.795
+    fet pdiff pfet 0.40 14.15 0.5 {0.28 0.15 0.28}
+    fet pdiff pfet 3.69 14.15 0.5 {0.28 0.15 0.28}
+    fet pdiff pfet 2.045 14.15 2.0 {0.28 0.15 0.28}
+    rect poly 0.68 13.93 0.83 14.02
+    rect poly 2.325 13.93 2.475 14.02
+    rect poly 3.97 13.93 4.12 14.02
+    mcon 0.54 14.40
+    mcon 2.185 14.40
+    via1 0.30 14.40 y y
+    rect m1 0.17 14.255 2.33 14.545
+    mcon 4.26 14.40
+    mcon 2.615 14.40
+    via1 4.50 14.40 y y
+    rect m1 2.47 14.255 4.63 14.545
+    mirror li 0.885 14.65 1.055 15.10
+    mcon 0.97 15.00
+    mcon 3.83 15.00
+    rect m1 0.825 14.855 3.975 15.145
+    strap 2.085 15.00 0
 
     # Well tap
-    tap nsd 0.45 4.35 16.30
-    strap 3.975 16.30
+    tap nsd 0.45 4.35 16.60
+    strap 3.975 16.60
 
     # Wells
-    rect nwell 0.20 11.55 4.60 16.70
+    rect nwell 0.20 11.85 4.60 17.00
 
     # Vertical metal-2 tracks
-    rect m2 0.20 0 0.40 14.10
-    rect m2 4.40 0 4.60 14.10
+    rect m2 0.20 0 0.40 14.40
+    rect m2 4.40 0 4.60 14.40
 
     # Strap pieces and ports
-    pin vss   m3 0.66 8.20 0.99 10.20
-    pin pre   m3 1.29 4.45 1.62 13.25
-    pin vbl   m3 1.92 1.65 2.25 14.95
-    pin pre_b m3 3.18 8.575 3.51 9.375
-    pin vdda  m3 3.81 7.45 4.14 16.55
-    rect m3 0.66 8.20 0.99 10.20
-    rect m3 1.29 4.45 1.62 13.25
-    rect m3 1.92 1.65 2.25 14.95
-    rect m3 3.18 8.575 3.51 9.375
-    rect m3 3.81 7.45 4.14 16.55
+    pin vss   m3 0.66 8.50 0.99 10.50
+    pin pre   m3 1.29 4.45 1.62 13.55
+    pin vbl   m3 1.92 1.65 2.25 15.25
+    pin pre_b m3 3.18 8.875 3.51 9.675
+    pin vdda  m3 3.81 7.75 4.14 16.85
+    rect m3 0.66 8.50 0.99 10.50
+    rect m3 1.29 4.45 1.62 13.55
+    rect m3 1.92 1.65 2.25 15.25
+    rect m3 3.18 8.875 3.51 9.675
+    rect m3 3.81 7.75 4.14 16.85
     pin bl    m2 0.20 0 0.40 0.20
     pin blb   m2 4.40 0 4.60 0.20
 
