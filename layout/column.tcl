@@ -26,7 +26,7 @@ set strap_width 0.33
 # Metal-2 tracks that cross the gaps, x centre in um
 set track_width 0.20
 set array_tracks     {bl 0.30 blb 4.50}
-set periphery_tracks {d 0.30 sa_bl 1.14 set_b 1.77 rst_b 3.03 sa_blb 3.66}
+set periphery_tracks {d 0.30 sa_bl 1.14 s 1.77 r 3.03 sa_blb 3.66}
 
 # ------------------------------------------------------------------------------
 # Helpers
