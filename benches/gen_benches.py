@@ -88,7 +88,7 @@ def main():
     clock = ["v(clk)"]
     core = ["v(xdut.xcore.vbl)", "v(xdut.xcore.sae)"]
     supplies = ["i(vvdda)", "i(vvddp)"]
-    sense = ["v(xdut.xcore.xcol0.xsense.set_b)", "v(xdut.xcore.xcol0.xsense.rst_b)"]
+    sense = ["v(xdut.xcore.xcol0.set_b)", "v(xdut.xcore.xcol0.rst_b)"]
     controller = ["v(xdut.wl_en)"] + [f"v(xdut.a{bit})" for bit in range(4)]
     pairs = [f"v(xdut.xcore.xcol{bit}.{node})" for bit in range(pattern.BITS) for node in ("bl", "blb", "sa_bl", "sa_blb")]
     decks = {

@@ -98,7 +98,7 @@ rwl2 wl2_src wl2 200
 * ------------------------------------------------------------------------------
 
 .control
-save vddp sae rs q vbl xcol.bl xcol.blb xcol.sa_bl xcol.sa_blb xcol.xsense.set_b xcol.xsense.rst_b i(vprobe)
+save vddp sae rs q vbl xcol.bl xcol.blb xcol.sa_bl xcol.sa_blb xcol.set_b xcol.rst_b i(vprobe)
 tran 10p 145n 0 10p
 let vh = v(vddp)[0] / 2
 
@@ -120,8 +120,8 @@ while cycle < 7
   meas tran tfire when v(sae)=$&vh rise=1 from=$&start to=$&stop
   let tset = stop
   let trst = stop
-  meas tran tset when v(xcol.xsense.set_b)=$&vh fall=1 from=$&tfire to=$&stop
-  meas tran trst when v(xcol.xsense.rst_b)=$&vh fall=1 from=$&tfire to=$&stop
+  meas tran tset when v(xcol.set_b)=$&vh fall=1 from=$&tfire to=$&stop
+  meas tran trst when v(xcol.rst_b)=$&vh fall=1 from=$&tfire to=$&stop
   let decided = tset
   if trst < tset
     let decided = trst
@@ -189,8 +189,8 @@ meas tran tfire when v(sae)=$&vh rise=1 from=$&start to=$&stop
 meas tran trise when v(rs)=$&vh rise=1 from=$&start to=$&stop
 let tset = stop
 let trst = stop
-meas tran tset when v(xcol.xsense.set_b)=$&vh fall=1 from=$&tfire to=$&stop
-meas tran trst when v(xcol.xsense.rst_b)=$&vh fall=1 from=$&tfire to=$&stop
+meas tran tset when v(xcol.set_b)=$&vh fall=1 from=$&tfire to=$&stop
+meas tran trst when v(xcol.rst_b)=$&vh fall=1 from=$&tfire to=$&stop
 let decided = tset
 if trst < tset
   let decided = trst

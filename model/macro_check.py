@@ -132,7 +132,7 @@ def access(table, vdd):
         clock = crossing(time, table["v(clk)"], vdd / 2, begin - 1 * NS, stop, rising=True)
         fire = crossing(time, table["v(xdut.xcore.sae)"], vdd / 2, begin, stop, rising=True)
         falls = [crossing(time, table[node], vdd / 2, fire, stop, rising=False)
-                 for node in ("v(xdut.xcore.xcol0.xsense.set_b)", "v(xdut.xcore.xcol0.xsense.rst_b)")]
+                 for node in ("v(xdut.xcore.xcol0.set_b)", "v(xdut.xcore.xcol0.rst_b)")]
         decided = min((fall for fall in falls if fall == fall), default=math.nan)
         if not decided - fire >= 0:
             raise WaveformError(f"the sense amplifier of bit 0 did not resolve in the read at {begin / NS:.0f} ns")

@@ -30,6 +30,6 @@ xcell15 wl15 bl blb vdda vss sram_cell
 xwrite d we_en we_en_b pre pre_b rs rs_b s r bl blb sa_bl sa_blb vbl vddp vss col_write
 
 * sense amplifier
-xsense sa_bl sa_blb sae q s r vddp vss sense_amp
+xsense sa_bl sa_blb sae q s r set_b rst_b vddp vss sense_amp
 
 .ends column

@@ -34,7 +34,7 @@ def column():
     lines += ["* precharge and equalizer", "xpre pre pre_b bl blb vbl vdda vss bl_precharge", ""]
     lines += ["* array"] + [f"xcell{row} wl{row} bl blb vdda vss sram_cell" for row in range(ROWS)] + [""]
     lines += ["* write driver, read switches and restore", "xwrite d we_en we_en_b pre pre_b rs rs_b s r bl blb sa_bl sa_blb vbl vddp vss col_write", ""]
-    lines += ["* sense amplifier", "xsense sa_bl sa_blb sae q s r vddp vss sense_amp"]
+    lines += ["* sense amplifier", "xsense sa_bl sa_blb sae q s r set_b rst_b vddp vss sense_amp"]
     return lines + ["", ".ends column"]
 
 

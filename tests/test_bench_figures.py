@@ -10,8 +10,8 @@ from model.waveform import WaveformError
 
 VDD = 1.5
 NS = 1e-9
-SET_B = "v(xdut.xcore.xcol0.xsense.set_b)"
-RST_B = "v(xdut.xcore.xcol0.xsense.rst_b)"
+SET_B = "v(xdut.xcore.xcol0.set_b)"
+RST_B = "v(xdut.xcore.xcol0.rst_b)"
 
 
 def access_table(delays_ns, resolution_ns=0.4, stuck_bit=None, enable_ns=0.2, address_ns=(0.5, 0.5, 0.5, 0.5)):

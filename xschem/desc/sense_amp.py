@@ -5,10 +5,11 @@
 TITLE = "sense_amp  StrongARM latch, matched inverters, kept output"
 
 PORTS = [("sa_bl", "in"), ("sa_blb", "in"), ("sae", "in"), ("q", "out"),
-         ("s", "out"), ("r", "out"), ("vddp", "inout"), ("vss", "inout")]
+         ("s", "out"), ("r", "out"), ("set_b", "out"), ("rst_b", "out"),
+         ("vddp", "inout"), ("vss", "inout")]
 
-# set_b and rst_b stay inside the block and drive equal inverters and equal
-# pfet drivers only. The restore drivers in col_write take s and r from the
+# set_b and rst_b are ports only so that benches can probe them. They stay
+# inside the block and drive equal inverters and equal pfet drivers only. The restore drivers in col_write take s and r from the
 # inverters, because 10 to 11 fF of column wire on set_b and rst_b slowed the
 # decision and raised the offset sigma at fs_cold (14.5 mV against 11.9 mV
 # with that wire taken out of the extracted netlist). A NAND SR
