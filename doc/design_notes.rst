@@ -274,21 +274,27 @@ below with its cause and its fix. Figures come from schematic simulations.
    the sense nodes ended the restore phase after a write up to 106 mV from
    VBL (pair_residue). The sense nodes had also followed the bitlines at the
    start of each write, because we_en rose in 2 ns and the read switches
-   stayed closed until it did. The pre line is now driven by a buf_16 and
-   we_en by a buf_8 and an inv_8.
+   stayed closed until it did. we_en is now driven by a buf_8 and an inv_8.
 7. The stronger pre buffer (buf_16) sharpened the precharge turn-off, and
    at ss_cold the read slowed from 4.97 to 5.36 ns on the extracted column,
    because the sense nodes entered integration lower. With we_en on a buf_8
    the sense nodes no longer follow a write, so the pair residue at ss_cold
    was 3.3 mV with pre back on a buf_8, and the buf_8 was kept.
-8. On the extracted column the StrongARM resolves slowly at ss_cold: set_b
-   and rst_b carry 10 to 11 fF of wire to the restore inverters in col_write,
-   and with the sense nodes near 0.64 and 0.41 V at sae the latch stalls
-   near 0.4 and 1.2 V for about a nanosecond before s releases the output
-   keeper. Access read 4.97 ns at ss_cold against 3.85 ns on the schematic
-   column with no wire loads. This is not mended.
-9. The sense-amplifier offset over 40 samples rose on the extracted column
-   at the cold corners, to a sigma of 14.5 mV at fs_cold and 11.9 mV at
-   ss_cold, with a mean near +8 mV at every corner. In sense_amp the d
-   track couples 1.6 fF onto sa_bl and the q track 1.4 fF onto sa_blb, and
-   sa_bl carries 1.5 fF more wiring than sa_blb. This is not mended.
+8. On the extracted column the StrongARM resolved slowly at ss_cold: set_b
+   and rst_b carried 10 to 11 fF of wire to the restore inverters in
+   col_write, and with the sense nodes near 0.64 and 0.41 V at sae the latch
+   stalled near 0.4 and 1.2 V for about a nanosecond before s released the
+   output keeper. Access read 4.97 ns at ss_cold against 3.85 ns on the
+   schematic column with no wire loads. The restore drivers now take s and r
+   from the sense amplifier's own inverters, so the column wire hangs on
+   inverter outputs and set_b and rst_b stay inside sense_amp.
+9. The sense-amplifier offset sigma over 40 samples rose on the extracted
+   column to 14.5 mV at fs_cold (9.07 mV on the schematic column with no
+   wire loads, same seeds). Runs of the same 40 samples on edited extracted
+   netlists traced it to two causes: the latch pfets drawn as two 0.75 um
+   fingers (12.4 mV with each merged into one 1.5 um device) and the wire on
+   set_b and rst_b (11.9 mV without it, 10.2 mV without both). Taking out
+   every wiring capacitor left 14.7 mV, so the wire on the sense nodes was
+   not the cause. The latch pfets are now single 1.5 um fingers and the
+   restore drivers take s and r, which gave 11.0 mV at fs_cold and 9.2 mV at
+   ss_cold.
