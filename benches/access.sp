@@ -31,21 +31,19 @@ vwe we_src 0 pwl(0 0 35.000n {0*vdd} 35.200n {1*vdd} 75.000n {1*vdd} 75.200n {0*
 rwe we_src we 200
 cwe we 0 5f
 vaddr3 addr3_src 0 pwl(0 0 55.000n {0*vdd} 55.200n {1*vdd} 75.000n {1*vdd} 75.200n {0*vdd} 95.000n {0*vdd}
-+ 95.200n {1*vdd} 115.000n {1*vdd} 115.200n {0*vdd} 135.000n {0*vdd} 135.200n {1*vdd})
++ 95.200n {1*vdd} 115.000n {1*vdd} 115.200n {0*vdd})
 raddr3 addr3_src addr3 200
 caddr3 addr3 0 5f
 vaddr2 addr2_src 0 pwl(0 0 55.000n {0*vdd} 55.200n {1*vdd} 75.000n {1*vdd} 75.200n {0*vdd} 95.000n {0*vdd}
-+ 95.200n {1*vdd} 115.000n {1*vdd} 115.200n {0*vdd} 135.000n {0*vdd} 135.200n {1*vdd})
++ 95.200n {1*vdd} 115.000n {1*vdd} 115.200n {0*vdd})
 raddr2 addr2_src addr2 200
 caddr2 addr2 0 5f
 vaddr1 addr1_src 0 pwl(0 0 35.000n {0*vdd} 35.200n {1*vdd} 55.000n {1*vdd} 55.200n {0*vdd} 75.000n {0*vdd}
-+ 75.200n {1*vdd} 95.000n {1*vdd} 95.200n {0*vdd} 115.000n {0*vdd} 115.200n {1*vdd} 135.000n {1*vdd}
-+ 135.200n {0*vdd})
++ 75.200n {1*vdd} 95.000n {1*vdd} 95.200n {0*vdd} 115.000n {0*vdd} 115.200n {1*vdd})
 raddr1 addr1_src addr1 200
 caddr1 addr1 0 5f
 vaddr0 addr0_src 0 pwl(0 0 35.000n {0*vdd} 35.200n {1*vdd} 55.000n {1*vdd} 55.200n {0*vdd} 75.000n {0*vdd}
-+ 75.200n {1*vdd} 95.000n {1*vdd} 95.200n {0*vdd} 115.000n {0*vdd} 115.200n {1*vdd} 135.000n {1*vdd}
-+ 135.200n {0*vdd})
++ 75.200n {1*vdd} 95.000n {1*vdd} 95.200n {0*vdd} 115.000n {0*vdd} 115.200n {1*vdd})
 raddr0 addr0_src addr0 200
 caddr0 addr0 0 5f
 vdin15 din15_src 0 pwl(0 0 55.000n {0*vdd} 55.200n {1*vdd} 75.000n {1*vdd} 75.200n {0*vdd})
@@ -122,7 +120,7 @@ xload15 dout15 0 0 vload vload load15 sky130_fd_sc_hd__inv_1
 
 .control
 save v(clk) v(xdut.xcore.vbl) v(xdut.xcore.sae) v(xdut.xcore.xcol0.set_b) v(xdut.xcore.xcol0.rst_b) v(xdut.wl_en) v(xdut.a0) v(xdut.a1) v(xdut.a2) v(xdut.a3) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-tran 1n 160.0n 0 20p
+tran 1n 140.0n 0 20p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

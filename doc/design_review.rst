@@ -327,11 +327,14 @@ because at 20 ps it stopped with "timestep too small" at sf_hot.
 5 Findings on the drawn column
 ==============================
 
-The column was drawn, extracted and put back into the macro, and each
-macro-level bench was run once on the extracted column at each corner with
-``signoff sim signoff/microcache.toml BENCH --corner CORNER``. The findings
-are listed in the following table with the run that shows them. Figures are
-from the extracted column unless the row says otherwise.
+The column was drawn, extracted and put back into the macro. Before the
+whole run, each macro-level bench was run on the extracted column with
+``signoff sim signoff/microcache.toml BENCH --corner CORNER`` at the corners
+where a row was at risk, and the offset findings were traced by rerunning
+the same 40 fs_cold samples on edited copies of the extracted netlist. The
+findings are listed in the following table. Every figure is from the
+extracted column, and the final figures are those of section 2 and of the
+whole run of section 3.
 
 .. list-table::
    :header-rows: 1
@@ -345,40 +348,42 @@ from the extracted column unless the row says otherwise.
    * - D1
      - high
      - Six metal-3 straps over the whole column put 33.5 fF on pre and
-       29.4 fF on pre_b, and the read current rose to 518.4 uA at tt.
+       29.4 fF on pre_b, and the read current rose to 518.4 uA at tt
+       (340.4 uA on the schematic column).
      - Straps run only between their via stacks, and pre and vbl move apart
-       over the array.
-     - read_current (still missed, 457.0 uA with the buf_16 pre driver of
-       doc/attempts/read_current_2.rst), signoff/pending
+       over the array (20.7 and 1.0 fF).
+     - read_current, still missed and listed in signoff/pending with
+       doc/attempts/read_current_1.rst and read_current_2.rst
    * - D2
      - high
      - The sense nodes followed the bitlines at the start of each write,
        because we_en rose in 2 ns, and after writes they ended the restore
        phase up to 106 mV from VBL at ss_cold.
      - we_en on a buf_8 and an inv_8.
-     - pair_residue: 3.3 mV at ss_cold, at most 0.34 mV elsewhere
+     - pair_residue (macro bench, every corner)
    * - D3
      - high
-     - The StrongARM resolves slowly at ss_cold with 10 to 11 fF of wire on
-       set_b and rst_b and its inputs near 0.64 and 0.41 V. A faster
-       precharge turn-off (buf_16 on pre) lowered the inputs further and took
-       access to 5.36 ns.
-     - pre stays on a buf_8. Not mended otherwise.
-     - access_time: 4.97 ns at ss_cold, 4.67 ns at fs_cold, 2.26 ns at
-       sf_hot
+     - With 10 to 11 fF of column wire on set_b and rst_b the StrongARM
+       stalled before regenerating at ss_cold, and access read 4.97 ns. A
+       faster precharge turn-off (buf_16 on pre) lowered the inputs further
+       and gave 5.36 ns.
+     - pre stays on a buf_8, and col_write takes s and r from the sense
+       amplifier's inverters (access 4.81 ns at ss_cold, 4.35 ns at fs_cold).
+     - access_time (every corner)
    * - D4
      - high
-     - The sense-amplifier offset rose at the cold corners, to a sigma of
-       14.5 mV at fs_cold, with uneven coupling of the d and q tracks onto
-       the sense nodes inside sense_amp.
-     - Not mended.
-     - sa_offset, signoff/pending
+     - The offset sigma over 40 samples rose to 14.5 mV at fs_cold. Reruns
+       of the same samples on edited extracted netlists put it on the latch
+       pfets drawn as two 0.75 um fingers and on the wire on set_b and rst_b.
+     - Latch pfets drawn as single 1.5 um fingers, and the s and r change of
+       D3 (11.0 mV at fs_cold, 9.2 mV at ss_cold).
+     - sa_offset (40 samples, every corner)
    * - D5
      - medium
-     - VBL ends 35.3 mV high at ff_hot, because the buckets were sized on the
-       schematic column's estimated loads.
-     - Not mended.
-     - vbl_restore, signoff/pending
+     - VBL ended 35.3 mV high after reads at ff_hot, because the buckets were
+       sized on the schematic column's estimated loads.
+     - Read-share buckets 0.9/0.8 (23.2 mV at ff_hot, 17.8 mV at ss_cold).
+     - vbl_restore (macro bench, every corner)
    * - D6
      - medium
      - The standalone block checks let diffusion come 0.2 um from a side
@@ -386,4 +391,4 @@ from the extracted column unless the row says otherwise.
      - col_write keeps diffusion 0.315 um from its side edges. Two copies of
        sram_cell and of col_write side by side passed DRC in scratch runs;
        sense_amp and bl_precharge were not checked side by side.
-     - Not covered: only one column is drawn
+     - Not covered, because only one column is drawn

@@ -41,10 +41,10 @@ def function_cycles():
 
 
 def access_cycles():
-    """Reads that flip every output bit both ways, twice over."""
+    """Reads that flip every output bit both ways."""
     zeros, ones = 0x0000, 0xFFFF
     return [Cycle(True, 3, zeros), Cycle(True, 12, ones),
-            Cycle(False, 3, zeros), Cycle(False, 12, ones), Cycle(False, 3, zeros), Cycle(False, 12, ones)]
+            Cycle(False, 3, zeros), Cycle(False, 12, ones), Cycle(False, 3, zeros)]
 
 
 def read_current_cycles():

@@ -84,10 +84,10 @@ run's verdict was SIGNOFF OPEN: every failing item is on signoff/pending.
 
 ## 3 Layout
 
-The drawn column is 4.80 um wide and 110.02 um tall (528.1 um2). From the
-bottom it stacks sense_amp (32.30 um), col_write (31.00 um), sixteen cells
+The drawn column is 4.80 um wide and 111.07 um tall (533.1 um2). From the
+bottom it stacks sense_amp (33.05 um), col_write (31.00 um), sixteen cells
 of 1.67 um with alternate rows flipped so that neighbours share their rails,
-and bl_precharge (17.00 um), with 1 um between blocks. Each block is a Magic
+and bl_precharge (17.30 um), with 1 um between blocks. Each block is a Magic
 Tcl script of plain geometry under layout/, and layout/column.tcl places and
 joins them. The bitlines run on metal 2 at the column's edges, and the
 wordlines and the column's own control lines cross it on metal 1. vss, pre,
@@ -107,10 +107,11 @@ given in the following table (signoff extract, capacitance only).
 | Net | Wiring | Net | Wiring |
 |---|---|---|---|
 | bl | 16.0 fF | blb | 16.2 fF |
-| sa_bl | 12.1 fF | sa_blb | 10.6 fF |
-| set_b | 11.3 fF | rst_b | 10.1 fF |
+| sa_bl | 12.2 fF | sa_blb | 10.7 fF |
+| s | 9.7 fF | r | 9.7 fF |
+| set_b | 5.8 fF | rst_b | 5.6 fF |
 | pre | 20.7 fF | pre_b | 1.0 fF |
-| sae | 6.0 fF | wl (each) | 1.5 fF |
+| sae | 5.2 fF | wl (each) | 1.5 fF |
 
 The picture below is made by `make plots` (doc/plot_layout.py) from the
 column's GDS. The column is cut into four slices set side by side, the
@@ -137,10 +138,12 @@ spelled bit by bit, most significant bit first (addr3 to addr0).
 | vddp | supply | periphery |
 | vss | supply | ground |
 
-The block ports are those of the plan. The StrongARM's two outputs (set_b,
-rst_b) leave sense_amp for col_write, whose restore drivers take the pair to
-full rail once the restore pulse rs rises. Both outputs stay high until the
-StrongARM decides, so a column that has not resolved drives nothing. The read
+The block ports are those of the plan, except that sense_amp sends col_write
+s and r, the inverted StrongARM outputs, in place of set_b and rst_b, so that
+the column wire hangs on inverter outputs rather than on the latch. The
+restore drivers in col_write take the pair to full rail from s and r once the
+restore pulse rs rises. Both StrongARM outputs stay high until it decides, so
+s and r stay low and a column that has not resolved drives nothing. The read
 switches stay closed while the StrongARM integrates and open when rs rises, so
 the sense nodes are left out of the full-rail restore and have an equalizer
 and precharge to VBL of their own. The sae chain and the restore pulse chain
