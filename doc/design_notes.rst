@@ -298,3 +298,13 @@ below with its cause and its fix. Figures come from schematic simulations.
    not the cause. The latch pfets are now single 1.5 um fingers and the
    restore drivers take s and r, which gave 11.0 mV at fs_cold and 9.2 mV at
    ss_cold.
+10. The read-share buckets, sized on the schematic column's estimated
+    loads, left VBL 35.3 mV high after reads at ff_hot on the extracted
+    column. They are now 0.9/0.8 (23.2 mV at ff_hot, 17.8 mV at ss_cold),
+    which grew bl_precharge by 0.30 um, because the wider capacitors pushed
+    the equalizer pfet into the n-well tap.
+11. Diffusion 0.2 um from a side edge, as the first floorplan allowed, puts
+    the implants 0.075 um from the edge, so two abutting columns would fail
+    implant spacing. col_write keeps its diffusion 0.315 um from the side
+    edges. Via stacks to the straps, 0.63 um apart, leave no room for a
+    metal-2 track between them, so tracks in col_write jog around them.

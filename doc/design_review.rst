@@ -138,9 +138,9 @@ run that covers it.
      - Equalizer and precharge switches of nfet_01v8_lvt at L = 0.5 with
        their bulks at vss, and an equalizer and precharge to VBL for the
        sense nodes.
-     - Row pair_residue (macro bench, every corner): 0.25 mV worst, at
-       ss_cold, in the whole run of section 3, against 217.7 mV on the
-       first cut
+     - Row pair_residue (macro bench, every corner): 1.79 mV worst, at
+       ss_cold, on the extracted column in the whole run of section 3,
+       against 217.7 mV on the first cut
    * - R11
      - high
      - Access read 6.50 ns at ss_cold, 2.28 ns of it one fixed bridge delay
@@ -149,8 +149,10 @@ run that covers it.
        clock gated by a reset latch, the read switches stay closed while the
        StrongARM integrates, the row is cut at sae and the StrongARM was
        resized.
-     - access_time at every corner: 3.66 ns at ss_cold in the whole run
-       of section 3; sense_resolution (stretch), 0.97 ns at ss_cold
+     - access_time at every corner: 4.81 ns at ss_cold on the extracted
+       column in the whole run of section 3 (3.66 ns on the schematic
+       column with estimated loads); sense_resolution (stretch), 1.29 ns at
+       fs_cold
    * - R12
      - high
      - Each of the 16 columns held its own sae and restore chains, which drew
@@ -158,15 +160,18 @@ run that covers it.
      - One sae chain and one restore pulse chain in wl_timing, buffered to
        the columns.
      - read_current, printed for vdda and vddp apart: 340.4 uA at tt
-       (58.5 and 281.9 uA) in the whole run of section 3
+       (58.5 and 281.9 uA) on the schematic column, and 460.5 uA (76.7 and
+       383.8 uA) on the extracted column in the whole run of section 3,
+       which misses the limit (section 5, D1)
    * - R13
      - medium
      - VBL rose about 10 mV per read at tt, because the switches left net
        positive charge on every pair.
      - Balanced read switches that open at rs, a faster precharge turn-off,
        charge buckets on the bitlines and a stronger follower.
-     - Row vbl_restore (macro bench, every corner): 25.5 mV worst, at
-       ff_hot, and 8.4 mV at tt in the whole run of section 3
+     - Row vbl_restore (macro bench, every corner): 23.2 mV worst, at
+       ff_hot, and 11.7 mV at tt on the extracted column in the whole run of
+       section 3
    * - R14
      - medium
      - The cell read 0.867 times its own full-rail margin at ss_cold.
@@ -208,8 +213,9 @@ run that covers it.
        drivers take set_b and rst_b, both high until a decision.
      - access_time, function; row restore_hold on the one-column bench
        benches/sense_cycle.sp, whose restore pulse comes before the decision
-       in one read: the pair moved at most 0.88 mV toward the previous data
-       (fs_cold) in the whole run of section 3
+       in one read, now 0.3 ns ahead of sae at every corner: the pair moved
+       at most 2.02 mV toward the previous data (ss_cold) on the extracted
+       column in the whole run of section 3
    * - R20
      - medium
      - The supply budget did not account for the chains' column loads and the
@@ -227,12 +233,10 @@ run that covers it.
 =================
 
 The CPU time and peak memory of each bench were taken from one whole run of
-`.ci/run` on a clean clone of commit edc648b, in which `signoff run -j 6`
-shared eight cores. For the ngspice decks that end with `rusage all` the time
-is ngspice's own elapsed time of each run and the memory its "Maximum ngspice
-program size". The sa_offset and sense_cycle decks print no resource use, so
-their time is the gap between a run folder's deck and log, which includes
-waiting for a core, and their memory was not recorded in this run. The
+`.ci/run` on a clean clone of commit 1d108e4, in which `signoff run -j 6`
+shared eight cores, with every macro-level bench on the extracted column.
+Every deck now ends with `rusage all`, so the time is ngspice's own elapsed
+time of each run and the memory its "Maximum ngspice program size". The
 following table lists the benches.
 
 .. list-table::
@@ -246,45 +250,51 @@ following table lists the benches.
      - Budget
    * - macro
      - 6
-     - 732 s (tt)
-     - 69.3 min
-     - 3014 MB
-     - 15 CPU min a run, met
+     - 974 s (ss_cold)
+     - 93.8 min
+     - 3162 MB
+     - 15 CPU min a run, missed by up to 1.2 min
    * - access
      - 5
-     - 474 s (sf_hot)
-     - 39.0 min
-     - 3107 MB
-     - 5 CPU min a read, met (four reads, at most 119 s each)
+     - 552 s (ff_hot)
+     - 44.6 min
+     - 3254 MB
+     - 5 CPU min a read, met (three reads, at most 184 s each)
    * - read_current
      - 1
-     - 250 s
-     - 4.2 min
-     - 3104 MB
+     - 319 s
+     - 5.3 min
+     - 3251 MB
      -
    * - standby
      - 1
-     - 91 s
-     - 1.5 min
-     - 3007 MB
+     - 101 s
+     - 1.7 min
+     - 3155 MB
      -
    * - snm
      - 500
-     - 0.9 s
-     - 4.3 min
+     - 1.0 s
+     - 4.8 min
      - 32 MB
      - 2 s a sample, met
    * - sa_offset
      - 200
-     - 5.0 s
-     - 11.6 min
-     - not recorded
-     - 4 s a sample, missed by up to 1 s while waiting for a core
+     - 6.2 s
+     - 14.4 min
+     - 170 MB
+     - 4 s a sample, missed by up to 2.2 s
    * - sense_cycle
      - 5
-     - 18.5 s
+     - 15.6 s
      - 1.3 min
-     - not recorded
+     - 174 MB
+     -
+   * - sense_cycle (column.toml)
+     - 3
+     - 17.4 s
+     - 0.8 min
+     - 173 MB
      -
    * - ctrl_sim
      - 1
@@ -293,11 +303,15 @@ following table lists the benches.
      - not recorded
      -
 
-The planted standby fault reran the standby bench once (82 s, 2943 MB), and
-the planted logic fault reran the controller bench. The whole run took 27 min
-1 s of wall time and 133.3 CPU minutes of user time by the shell's `time`,
-against 180 CPU minutes (R8). The largest run held 3.1 GB, so the Makefile
-counts 3.5 GB for each parallel run (R15).
+The planted standby fault reran the standby bench once (113 s, 3155 MB),
+the planted logic fault reran the controller bench, and the planted layout
+fault reran LVS of the column. The whole run took 34 min 39 s of wall time
+and 169.4 CPU minutes of user time by the shell's `time`, against 180 CPU
+minutes (R8). The first whole run on the extracted column, on commit
+60ce50f, took 182.6 CPU minutes, over the budget, so the access bench now
+reads each output flip once instead of twice (three reads instead of four),
+which moved no access figure. The largest run held 3.25 GB, so the
+Makefile's 3.5 GB for each parallel run (R15) still holds.
 
 4 Crossings, step checks and runs not made
 ==========================================
@@ -312,7 +326,9 @@ runs/crossings.txt. Every row held at every crossing. The lowest read SNM,
 127.2 mV, and the lowest snm_gain, 0.579, were both at sf at -40 C, and the
 largest VBL error after a restore phase was 27.1 mV, at ff with high
 passives. At 1.4 V, outside the specification's range, the pair residue
-reached 21.4 mV at ss with typical passives, with no bit error.
+reached 21.4 mV at ss with typical passives, with no bit error. These crossings
+were run before the column was drawn and have not been rerun on the
+extracted column.
 
 The access bench was compared with a run at a 10 ps maximum step on the same
 deck at ss_cold, over its first read, before the StrongARM reached its final

@@ -47,40 +47,49 @@ The macro contains the blocks shown in the following figure.
 ## 2 Results
 
 The figures below come from the whole run of `.ci/run` on a clean clone of
-commit edc648b on 2026-12-25 (`signoff run signoff/microcache.toml`, fixed
-seeds), on schematic netlists throughout, because the column is not drawn
-yet. No figure comes from an extracted layout or from the model. Each row is
-the worst over the corners that the row names, and rows marked open are
-listed with their reasons in signoff/pending.
+commit 1d108e4 on 2026-12-26 (`signoff run` on signoff/column.toml and
+signoff/microcache.toml, fixed seeds). Every macro-level bench simulates the
+extracted column, with the rest of the macro (decoder, wl_timing, vbl_ref,
+kit buffers and the gate-level controller) from schematic and kit SPICE
+netlists; signoff's table calls such a run "on the schematic" because not
+every block is extracted. The snm bench runs the schematic cell, as its rows
+ask. No figure comes from the model. Each row is the worst over the corners
+that it names, and rows marked open are listed with their reasons in
+signoff/pending.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| function_tt, bit errors | 0 | 0 | tt | schematic | met |
-| function, bit errors | 0 | 0 | every corner | schematic | met |
-| function_1v4, bit errors (stretch) | 0 | 0 | tt, 1.4 V | schematic | met |
-| access_time | at most 5 ns | 3.66 ns | ss_cold, 1.5 V | schematic | met |
+| function_tt, bit errors | 0 | 0 | tt | extracted column | met |
+| function, bit errors | 0 | 0 | every corner | extracted column | met |
+| function_1v4, bit errors (stretch) | 0 | 0 | tt, 1.4 V | extracted column | met |
+| access_time | at most 5 ns | 4.81 ns | ss_cold, 1.5 V | extracted column | met |
 | model_agreement | at most 15 % | none | | model not built | open |
-| read_snm, lowest of 100 | at least 50 mV | 167.6 mV | sf_hot, 1.5 V | schematic | met |
-| write_trip, lowest of 100 | at least 150 mV | 330.0 mV | ff_hot, 1.5 V | schematic | met |
-| snm_gain, lowest of 100 (stretch) | at least 1.3 | 0.867 | ss_cold, 1.5 V | schematic | missed |
-| sa_offset, sigma of 40 | at most 12 mV | 9.23 mV | fs_cold | schematic | met |
-| standby_current | at most 50 uA | 40.4 uA | ff_hot | schematic | met |
-| read_current | at most 350 uA | 340.4 uA | tt | schematic | met |
+| read_snm, lowest of 100 | at least 50 mV | 167.6 mV | sf_hot, 1.5 V | schematic cell | met |
+| write_trip, lowest of 100 | at least 150 mV | 330.0 mV | ff_hot, 1.5 V | schematic cell | met |
+| snm_gain, lowest of 100 (stretch) | at least 1.3 | 0.867 | ss_cold, 1.5 V | schematic cell | missed |
+| sa_offset, sigma of 40 | at most 12 mV | 11.0 mV | fs_cold | extracted column | met |
+| standby_current | at most 50 uA | 39.7 uA | ff_hot | extracted column | met |
+| read_current | at most 350 uA | 460.5 uA | tt | extracted column | open |
 | ctrl_bench, failures | 0 | 0 | RTL | Icarus | met |
 | ctrl_reset, unknown outputs | 0 | 0 | RTL | Icarus | met |
 | ctrl_setup_slow, ctrl_hold_slow, ctrl_setup_fast, ctrl_hold_fast, ctrl_route | slack at least 0, no violation | none | | flow not built | open |
-| vbl_idle (own row) | at most 30 mV | 4.6 mV | sf_hot | schematic | met |
-| vbl_restore (own row) | at most 30 mV | 25.5 mV | ff_hot | schematic | met |
-| pair_residue (own row) | at most 10 mV | 0.25 mV | ss_cold | schematic | met |
-| sae_pulses (own row) | at most 1 | 1 | every corner | schematic | met |
-| restore_hold (own row) | at most 10 mV | 0.88 mV | fs_cold | schematic | met |
-| sense_resolution (own row, stretch) | at most 1.0 ns | 1.08 ns | fs_cold, 1.5 V | schematic | missed |
+| vbl_idle (own row) | at most 30 mV | 5.6 mV | sf_hot | extracted column | met |
+| vbl_restore (own row) | at most 30 mV | 23.2 mV | ff_hot | extracted column | met |
+| pair_residue (own row) | at most 10 mV | 1.79 mV | ss_cold | extracted column | met |
+| sae_pulses (own row) | at most 1 | 1 | every corner | extracted column | met |
+| restore_hold (own row) | at most 10 mV | 2.02 mV | ss_cold | extracted column | met |
+| sense_resolution (own row, stretch) | at most 1.0 ns | 1.29 ns | fs_cold, 1.5 V | extracted column | missed |
+| column_reads (column.toml) | 0 | 0 | tt, ss_cold, ff_hot | extracted column | met |
 
-Read access time was 2.33 ns at tt, 1.75 ns at ff_hot, 1.98 ns at sf_hot and
-3.18 ns at fs_cold, all at 1.5 V. Of the 340.4 uA of read current, 58.5 uA
-was drawn from vdda and 281.9 uA from vddp. VBL at the end of the restore
-phases sat within 8.4 to 25.5 mV of half supply over the five corners. The
-run's verdict was SIGNOFF OPEN: every failing item is on signoff/pending.
+Read access time was 2.77 ns at tt, 2.00 ns at ff_hot, 2.26 ns at sf_hot and
+4.35 ns at fs_cold, all at 1.5 V. Of the 460.5 uA of read current, 76.7 uA
+was drawn from vdda and 383.8 uA from vddp, against 326.2 uA for the
+schematic column with no wire loads: the column's own wiring on the lines
+that switch in every read costs about 130 uA, and the row stays open. The
+sense-amplifier offset sigma was 11.0 mV at fs_cold and 9.2 mV at ss_cold,
+and at most 5.1 mV at the other corners. The column's configuration ended
+SIGNOFF PASS and the macro's SIGNOFF OPEN, with every failing item on
+signoff/pending.
 
 ## 3 Layout
 
@@ -162,7 +171,7 @@ prints signoff/pending.
     make bench BENCH=macro CORNER=tt
     make check
 
-A whole `make check` took 27 minutes on eight cores and 133 CPU
+A whole `make check` took 35 minutes on eight cores and 169 CPU
 minutes in all.
 
 ## 6 Tools
