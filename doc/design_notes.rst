@@ -300,11 +300,32 @@ below with its cause and its fix. Figures come from schematic simulations.
    ss_cold.
 10. The read-share buckets, sized on the schematic column's estimated
     loads, left VBL 35.3 mV high after reads at ff_hot on the extracted
-    column. They are now 0.9/0.8 (23.2 mV at ff_hot, 17.8 mV at ss_cold),
-    which grew bl_precharge by 0.30 um, because the wider capacitors pushed
-    the equalizer pfet into the n-well tap.
+    column. They went to 0.9/0.8 (23.2 mV at ff_hot, 17.8 mV at ss_cold;
+    item 12 gives their present size), which grew bl_precharge by 0.30 um,
+    because the wider capacitors pushed the equalizer pfet into the n-well
+    tap.
 11. Diffusion 0.2 um from a side edge, as the first floorplan allowed, puts
     the implants 0.075 um from the edge, so two abutting columns would fail
     implant spacing. col_write keeps its diffusion 0.315 um from the side
     edges. Via stacks to the straps, 0.63 um apart, leave no room for a
     metal-2 track between them, so tracks in col_write jog around them.
+12. The read current stayed at 460.5 uA at tt on the extracted column after
+    the strap change of item 5. A run with a sensing source in the supply of
+    each consumer (an edited copy of the read_current run, extracted column)
+    put 68.6 uA in the pre buffer alone, with 20.7 fF of wire on pre in each
+    column, whose strap crossed the 26.7 um array to reach the precharge at
+    the top. The precharge now sits between col_write and the array, so that
+    pre, pre_b and vbl stay in the periphery (pre 15.4 fF of wire). The pair residue at ss_cold was 0.75 mV against 10 mV, so the
+    equalizer went from 4/0.5 to 2/0.5, the precharge switches to VBL from
+    2/0.5 to 1/0.5 and the sense-node equalizer from 2/0.5 to 0.84/0.5.
+    These return less channel charge to the pair when they turn on, and VBL
+    then ended reads 31 mV low at ss_cold (limit 30 mV) with the 0.9/0.8
+    read-share buckets; at 0.6/0.8 it was 24 mV low at ss_cold and 15 mV
+    high at ff_hot, and the buckets are now 0.5/0.8. The read current fell
+    to 428.7 uA, still over the limit (doc/attempts/read_current_3.rst).
+13. Two further cuts were tried on the schematic sense-amplifier offset
+    bench at fs_cold with the same 40 samples and dropped: the read-switch
+    pfets with their inverter removed (about 25 uA less read current, offset
+    sigma 8.62 to 9.55 mV, and an unmatched channel charge on every switch
+    edge that VBL would have to absorb) and the sae capacitors halved
+    (offset sigma 8.62 to 11.03 mV).

@@ -369,7 +369,7 @@ whole run of section 3.
      - Straps run only between their via stacks, and pre and vbl move apart
        over the array (20.7 and 1.0 fF).
      - read_current, still missed and listed in signoff/pending with
-       doc/attempts/read_current_1.rst and read_current_2.rst
+       doc/attempts/read_current_1.rst to read_current_3.rst (D7)
    * - D2
      - high
      - The sense nodes followed the bitlines at the start of each write,
@@ -408,3 +408,16 @@ whole run of section 3.
        sram_cell and of col_write side by side passed DRC in scratch runs;
        sense_amp and bl_precharge were not checked side by side.
      - Not covered, because only one column is drawn
+   * - D7
+     - high
+     - With the straps of D1 the read current was 460.5 uA at tt. A run with
+       a sensing source per consumer put 68.6 uA in the pre buffer, whose
+       strap crossed the array to the precharge at the top, and the pair
+       residue at ss_cold was 0.75 mV against 10 mV.
+     - The precharge sits between col_write and the array; equalizer 2/0.5,
+       precharge switches 1/0.5, sense-node equalizer 0.84/0.5, read-share
+       buckets 0.5/0.8 (VBL had ended reads 31 mV low at ss_cold with the
+       0.9/0.8 buckets). Read current 428.7 uA; the split by consumer is in
+       doc/attempts/read_current_3.rst.
+     - read_current (still missed), pair_residue and vbl_restore (macro
+       bench, every corner)

@@ -7,101 +7,9 @@ namespace eval bl_precharge {
     variable height 17.30
 }
 
-# ------------------------------------------------------------------------------
-# Drawing helpers (um)
-# ------------------------------------------------------------------------------
-
-proc bl_precharge::rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc bl_precharge::mirror {layer x1 y1 x2 y2} {
-    variable width
-    rect $layer $x1 $y1 $x2 $y2
-    rect $layer [expr {$width - $x2}] $y1 [expr {$width - $x1}] $y2
-}
-
-# Transistor row along x, with segments alternating region width and gate length
-proc bl_precharge::fet {diff channel x0 y0 w segments} {
-    set contact [expr {$diff eq "pdiff" ? "pdc" : "ndc"}]
-    set x $x0
-    set y1 [expr {$y0 + $w}]
-    set centres {}
-    set total 0.0
-    foreach s $segments { set total [expr {$total + $s}] }
-    rect $diff $x0 $y0 [expr {$x0 + $total}] $y1
-    set i 0
-    foreach s $segments {
-        if {$i % 2} {
-            rect poly $x [expr {$y0 - 0.13}] [expr {$x + $s}] [expr {$y1 + 0.13}]
-            if {$channel ne "poly"} { rect $channel $x $y0 [expr {$x + $s}] $y1 }
-        } else {
-            set xc [expr {$x + $s / 2.0}]
-            lappend centres $xc
-            rect li [expr {$xc - 0.085}] [expr {$y0 - 0.02}] [expr {$xc + 0.085}] [expr {$y1 + 0.02}]
-            rect $contact [expr {$xc - 0.085}] [expr {$y0 + 0.06}] [expr {$xc + 0.085}] [expr {$y1 - 0.06}]
-        }
-        set x [expr {$x + $s}]
-        incr i
-    }
-    return $centres
-}
-
-# Poly contact, with dir naming the axis of the wider li and poly overlap
-proc bl_precharge::polycontact {xc yc {dir y}} {
-    if {$dir eq "y"} {
-        rect poly [expr {$xc - 0.135}] [expr {$yc - 0.165}] [expr {$xc + 0.135}] [expr {$yc + 0.165}]
-        rect li   [expr {$xc - 0.085}] [expr {$yc - 0.17}]  [expr {$xc + 0.085}] [expr {$yc + 0.17}]
-    } else {
-        rect poly [expr {$xc - 0.165}] [expr {$yc - 0.135}] [expr {$xc + 0.165}] [expr {$yc + 0.135}]
-        rect li   [expr {$xc - 0.17}]  [expr {$yc - 0.085}] [expr {$xc + 0.17}]  [expr {$yc + 0.085}]
-    }
-    rect pc [expr {$xc - 0.085}] [expr {$yc - 0.085}] [expr {$xc + 0.085}] [expr {$yc + 0.085}]
-}
-
-proc bl_precharge::mcon {xc yc} {
-    rect m1 [expr {$xc - 0.145}] [expr {$yc - 0.145}] [expr {$xc + 0.145}] [expr {$yc + 0.145}]
-    rect mcon [expr {$xc - 0.085}] [expr {$yc - 0.085}] [expr {$xc + 0.085}] [expr {$yc + 0.085}]
-}
-
-# Via 1, with m1dir and m2dir naming the axis of the wider overlap
-proc bl_precharge::via1 {xc yc {m1dir x} {m2dir y}} {
-    foreach {layer dir} [list m1 $m1dir m2 $m2dir] {
-        if {$dir eq "x"} {
-            rect $layer [expr {$xc - 0.16}] [expr {$yc - 0.13}] [expr {$xc + 0.16}] [expr {$yc + 0.13}]
-        } else {
-            rect $layer [expr {$xc - 0.13}] [expr {$yc - 0.16}] [expr {$xc + 0.13}] [expr {$yc + 0.16}]
-        }
-    }
-    rect via1 [expr {$xc - 0.13}] [expr {$yc - 0.13}] [expr {$xc + 0.13}] [expr {$yc + 0.13}]
-}
-
-# Stack from li to a metal-3 pad on a strap
-proc bl_precharge::strap {xc yc {contact 1}} {
-    if {$contact} { mcon $xc $yc }
-    rect m1 [expr {$xc - 0.16}] [expr {$yc - 0.16}] [expr {$xc + 0.16}] [expr {$yc + 0.16}]
-    rect m2 [expr {$xc - 0.14}] [expr {$yc - 0.185}] [expr {$xc + 0.14}] [expr {$yc + 0.185}]
-    rect via1 [expr {$xc - 0.13}] [expr {$yc - 0.13}] [expr {$xc + 0.13}] [expr {$yc + 0.13}]
-    rect m3 [expr {$xc - 0.165}] [expr {$yc - 0.165}] [expr {$xc + 0.165}] [expr {$yc + 0.165}]
-    rect via2 [expr {$xc - 0.14}] [expr {$yc - 0.14}] [expr {$xc + 0.14}] [expr {$yc + 0.14}]
-}
-
-# Substrate or well tap strip with li over it
-proc bl_precharge::tap {kind x1 x2 yc} {
-    set contact [expr {$kind eq "psd" ? "psc" : "nsc"}]
-    rect $kind $x1 [expr {$yc - 0.145}] $x2 [expr {$yc + 0.145}]
-    rect li $x1 [expr {$yc - 0.115}] $x2 [expr {$yc + 0.115}]
-    for {set x [expr {$x1 + 0.12}]} {$x + 0.17 <= $x2 - 0.12} {set x [expr {$x + 0.43}]} {
-        rect $contact $x [expr {$yc - 0.085}] [expr {$x + 0.17}] [expr {$yc + 0.085}]
-    }
-}
-
-proc bl_precharge::pin {name layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
-    port make
-}
+# Drawing helpers (um), shared with the other block scripts
+source [file join [file dirname [file normalize [info script]]] block_draw.tcl]
+namespace eval bl_precharge { namespace import ::draw::* }
 
 # ------------------------------------------------------------------------------
 # Cell
@@ -121,22 +29,24 @@ proc bl_precharge::build {} {
     erase
     erase labels
 
-    # Precharge switches to vbl and the equalizer
-    fet ndiff nfetlvt 0.35 0.40 2.0 {0.28 0.50 0.28}
-    fet ndiff nfetlvt 3.39 0.40 2.0 {0.28 0.50 0.28}
-    fet ndiff nfetlvt 1.87 0.40 4.0 {0.28 0.50 0.28}
-    mcon 0.49 1.10
-    mcon 2.01 1.10
-    via1 0.30 1.10 y y
-    rect m1 0.17 0.955 2.155 1.245
-    mcon 4.31 1.10
-    mcon 2.79 1.10
-    via1 4.50 1.10 y y
-    rect m1 2.645 0.955 4.63 1.245
-    mcon 1.27 1.90
-    mcon 3.53 1.90
-    rect m1 1.125 1.755 3.675 2.045
-    strap 2.085 1.90 0
+    # Precharge switches to vbl and the equalizer, their gates running up to
+    # the pd and pre contacts
+    fet ndiff nfetlvt 0.35 1.40 1.0 {0.28 0.50 0.28}
+    fet ndiff nfetlvt 3.39 1.40 1.0 {0.28 0.50 0.28}
+    fet ndiff nfetlvt 1.87 0.40 2.0 {0.28 0.50 0.28}
+    rect poly 2.15 2.53 2.65 4.55
+    mcon 0.49 1.55
+    mcon 2.01 1.55
+    via1 0.30 1.55 y y
+    rect m1 0.17 1.405 2.155 1.695
+    mcon 4.31 1.55
+    mcon 2.79 1.55
+    via1 4.50 1.55 y y
+    rect m1 2.645 1.405 4.63 1.695
+    mcon 1.27 2.12
+    mcon 3.53 2.12
+    rect m1 1.125 1.975 3.675 2.265
+    strap 2.085 2.12 0
     polycontact 0.88 2.675 y
     polycontact 3.92 2.675 y
     mcon 0.88 2.675
@@ -170,11 +80,11 @@ proc bl_precharge::build {} {
     rect m1 1.515 5.92 3.285 6.21
     via1 2.50 6.065 x y
     rect m2 2.43 2.675 2.57 11.93
-    mirror li 1.965 5.79 2.135 6.60
+    mirror li 1.965 5.79 2.135 7.00
 
     # Bucket capacitors
-    fet ndiff nfetlvt 0.83 6.60 0.9 {0.28 0.80 0.28}
-    fet ndiff nfetlvt 2.61 6.60 0.9 {0.28 0.80 0.28}
+    fet ndiff nfetlvt 0.83 7.00 0.5 {0.28 0.80 0.28}
+    fet ndiff nfetlvt 2.61 7.00 0.5 {0.28 0.80 0.28}
     mirror li 0.885 7.52 2.135 7.69
     mirror poly 1.11 7.50 1.91 7.90
     polycontact 1.51 8.00 x
@@ -280,9 +190,10 @@ proc bl_precharge::build {} {
     # Wells
     rect nwell 0.20 11.85 4.60 17.00
 
-    # Vertical metal-2 tracks
-    rect m2 0.20 0 0.40 14.40
-    rect m2 4.40 0 4.60 14.40
+    # Vertical metal-2 tracks, through the whole block so that the bitlines
+    # pass on to the array above
+    rect m2 0.20 0 0.40 $H
+    rect m2 4.40 0 4.60 $H
 
     # Strap pieces and ports
     pin vss   m3 0.66 8.50 0.99 10.50

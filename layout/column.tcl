@@ -19,7 +19,7 @@ set pitch_x 4.80
 set gap     1.00
 set rows    16
 
-# Straps on metal 3 over the whole column, x centre in um
+# Straps on metal 3, x centre in um; vss and vdda run over the array as well
 set straps {vss 0.825 pre 1.455 vbl 2.085 vddp 2.715 pre_b 3.345 vdda 3.975}
 set strap_width 0.33
 
@@ -162,8 +162,14 @@ place col_write xwrite 0 $y
 set write_bottom $y
 set write_top [expr {$y + $write_height}]
 
+# The precharge sits between col_write and the array, so that pre, pre_b and
+# vbl stay in the periphery and never run over the array.
+set precharge_bottom [expr {$write_top + $gap}]
+place bl_precharge xpre 0 $precharge_bottom
+set precharge_top [expr {$precharge_bottom + $precharge_height}]
+
 # Odd rows are flipped so that neighbours share their rails
-set array_bottom [expr {$write_top + $gap}]
+set array_bottom [expr {$precharge_top + $gap}]
 for {set row 0} {$row < $rows} {incr row} {
     set y [expr {$array_bottom + $row * $cell_height}]
     if {$row % 2} {
@@ -173,10 +179,7 @@ for {set row 0} {$row < $rows} {incr row} {
     }
 }
 set array_top [expr {$array_bottom + $rows * $cell_height}]
-
-set y [expr {$array_top + $gap}]
-place bl_precharge xpre 0 $y
-set column_top [expr {$y + $precharge_height}]
+set column_top $array_top
 
 # ------------------------------------------------------------------------------
 # Straps and gap tracks
@@ -184,7 +187,7 @@ set column_top [expr {$y + $precharge_height}]
 
 # Each strap runs only from its lowest to its highest via stack, because a
 # strap along the whole column couples tens of fF into its neighbours.
-set placed [list sense_amp 0.0 col_write $write_bottom bl_precharge [expr {$array_top + $gap}]]
+set placed [list sense_amp 0.0 col_write $write_bottom bl_precharge $precharge_bottom]
 set strap_ends {}
 foreach {net x} $straps {
     set low  {}
@@ -204,48 +207,21 @@ foreach {net x} $straps {
     dict set strap_ends $net [list $low $high]
 }
 
-# Over the array, pre and vbl move right into the room that vddp and pre_b
-# leave, so that pre keeps 0.93 um from its neighbours there. The jogs sit in
-# the gaps, vbl's below pre's at the bottom and above it at the top.
-set array_straps {pre 2.085 vbl 3.345}
-
 proc strap_piece {x low high} {
     paint_rect metal3 [expr {$x - $::strap_width / 2}] $low [expr {$x + $::strap_width / 2}] $high
-}
-
-proc strap_jog {from to y} {
-    set left  [expr {min($from, $to) - $::strap_width / 2}]
-    set right [expr {max($from, $to) + $::strap_width / 2}]
-    paint_rect metal3 $left $y $right [expr {$y + $::strap_width}]
 }
 
 load column
 foreach {net x} $straps {
     lassign [dict get $strap_ends $net] low high
-    if {![dict exists $array_straps $net]} {
-        strap_piece $x $low $high
-        continue
-    }
-    set over [dict get $array_straps $net]
-    if {$net eq "vbl"} {
-        set lower [expr {$write_top}]
-        set upper [expr {$array_top + $gap - $strap_width}]
-    } else {
-        set lower [expr {$array_bottom - $strap_width}]
-        set upper [expr {$array_top}]
-    }
-    strap_piece $x $low [expr {$lower + $strap_width}]
-    strap_jog $x $over $lower
-    strap_piece $over $lower [expr {$upper + $strap_width}]
-    strap_jog $over $x $upper
-    strap_piece $x $upper $high
+    strap_piece $x $low $high
 }
 
 foreach {net x} $array_tracks {
     set x0 [expr {$x - $track_width / 2}]
     set x1 [expr {$x + $track_width / 2}]
-    paint_rect metal2 $x0 $write_top $x1 $array_bottom
-    paint_rect metal2 $x0 $array_top $x1 [expr {$array_top + $gap}]
+    paint_rect metal2 $x0 $write_top $x1 $precharge_bottom
+    paint_rect metal2 $x0 $precharge_top $x1 $array_bottom
 }
 
 foreach {net x} $periphery_tracks {
@@ -302,7 +278,7 @@ foreach net {vbl vdda vddp vss} {
 
 # Inner nets that the benches probe
 foreach {net x} $array_tracks {
-    net_label $net metal2 [expr {$x - $track_width / 2}] $write_top [expr {$x + $track_width / 2}] $array_bottom
+    net_label $net metal2 [expr {$x - $track_width / 2}] $precharge_top [expr {$x + $track_width / 2}] $array_bottom
 }
 foreach {net x} $periphery_tracks {
     if {$net eq "d"} { continue }

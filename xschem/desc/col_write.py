@@ -77,7 +77,10 @@ DEVICES = [
     ("MWK2", "nfet_01v8_lvt", 1.28, 0.80, 1, "blb_wb", "vddp",    "blb_wb", "vss",  "matches MWK1"),
 
     # sense-node equalizer and precharge to VBL
-    ("MEN1", "nfet_01v8_lvt", 2.00, 0.50, 1, "sa_bl",  "pre",     "sa_blb", "vss",  "L = 0.5 conducts best at VDD/2"),
-    ("MEN2", "nfet_01v8_lvt", 2.00, 0.50, 1, "sa_bl",  "pre",     "vbl",    "vss",  "pulls sa_bl to VBL"),
-    ("MEN3", "nfet_01v8_lvt", 2.00, 0.50, 1, "sa_blb", "pre",     "vbl",    "vss",  "matches MEN2"),
+    # The sense nodes end a read only the bitline signal apart, and the read
+    # switches join them to the bitlines again when rs falls, so these are
+    # narrow: they load pre, which switches in every read.
+    ("MEN1", "nfet_01v8_lvt", 0.84, 0.50, 1, "sa_bl",  "pre",     "sa_blb", "vss",  "L = 0.5 conducts best at VDD/2"),
+    ("MEN2", "nfet_01v8_lvt", 0.84, 0.50, 1, "sa_bl",  "pre",     "vbl",    "vss",  "pulls sa_bl to VBL"),
+    ("MEN3", "nfet_01v8_lvt", 0.84, 0.50, 1, "sa_blb", "pre",     "vbl",    "vss",  "matches MEN2"),
 ]

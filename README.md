@@ -94,14 +94,17 @@ signoff/pending.
 ## 3 Layout
 
 The drawn column is 4.80 um wide and 111.07 um tall (533.1 um2). From the
-bottom it stacks sense_amp (33.05 um), col_write (31.00 um), sixteen cells
-of 1.67 um with alternate rows flipped so that neighbours share their rails,
-and bl_precharge (17.30 um), with 1 um between blocks. Each block is a Magic
+bottom it stacks sense_amp (33.05 um), col_write (31.00 um), bl_precharge
+(17.30 um) and sixteen cells of 1.67 um with alternate rows flipped so that
+neighbours share their rails, with 1 um between blocks. The precharge sits
+below the array so that the pre strap, which switches in every read, does
+not cross the array. Each block is a Magic
 Tcl script of plain geometry under layout/, and layout/column.tcl places and
 joins them. The bitlines run on metal 2 at the column's edges, and the
 wordlines and the column's own control lines cross it on metal 1. vss, pre,
 vbl, vddp, pre_b and vdda reach the blocks on metal-3 straps, each of which
-runs only between its lowest and highest via stack. The StrongARM input pair
+runs only between its lowest and highest via stack; only vss and vdda run
+over the array. The StrongARM input pair
 and latch pairs are mirrored about the centre line, with dummies at the
 ends.
 
@@ -115,17 +118,17 @@ given in the following table (signoff extract, capacitance only).
 
 | Net | Wiring | Net | Wiring |
 |---|---|---|---|
-| bl | 16.0 fF | blb | 16.2 fF |
-| sa_bl | 12.2 fF | sa_blb | 10.7 fF |
+| bl | 16.0 fF | blb | 15.8 fF |
+| sa_bl | 12.0 fF | sa_blb | 10.5 fF |
 | s | 9.7 fF | r | 9.7 fF |
 | set_b | 5.8 fF | rst_b | 5.6 fF |
-| pre | 20.7 fF | pre_b | 1.0 fF |
+| pre | 15.4 fF | pre_b | 1.0 fF |
 | sae | 5.2 fF | wl (each) | 1.5 fF |
 
 The picture below is made by `make plots` (doc/plot_layout.py) from the
 column's GDS. The column is cut into four slices set side by side, the
-bottom slice (sense amplifier) on the left and the top slice (array and
-precharge) on the right.
+bottom slice (sense amplifier) on the left and the top slice (array) on the
+right.
 
 ![Drawn column](doc/column_layout.png)
 
@@ -190,7 +193,7 @@ The folders follow the views of the macro.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics, typed out by schgen.py from the device tables in desc/ |
-| layout/ | Magic Tcl scripts of the column's blocks and of the column |
+| layout/ | Magic Tcl scripts of the column's blocks and of the column, with the drawing helpers that bl_precharge and sense_amp share (block_draw.tcl) |
 | spice/ | upper levels, typed out by gen_netlists.py, the controller bridges and the gate-level top |
 | rtl/ | sram_ctrl, its co-simulation wrapper, the Yosys script and the gate-level netlist writer |
 | benches/ | ngspice decks, macro-level ones typed out by gen_benches.py |
