@@ -329,3 +329,9 @@ below with its cause and its fix. Figures come from schematic simulations.
     sigma 8.62 to 9.55 mV, and an unmatched channel charge on every switch
     edge that VBL would have to absorb) and the sae capacitors halved
     (offset sigma 8.62 to 11.03 mV).
+14. Two copies of the column side by side at its pitch failed nwell.2a: the
+    n-wells of sense_amp and bl_precharge ended 0.2 um inside each side
+    edge, so the wells of neighbouring columns stood 0.4 um apart against
+    1.27 um. They now reach both edges and merge with the neighbour's, as
+    col_write's already did, and the pair passed KLayout's and Magic's
+    decks.

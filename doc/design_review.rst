@@ -404,10 +404,15 @@ whole run of section 3.
      - medium
      - The standalone block checks let diffusion come 0.2 um from a side
        edge, so two abutting columns would fail implant spacing.
-     - col_write keeps diffusion 0.315 um from its side edges. Two copies of
-       sram_cell and of col_write side by side passed DRC in scratch runs;
-       sense_amp and bl_precharge were not checked side by side.
-     - Not covered, because only one column is drawn
+     - col_write keeps diffusion 0.315 um from its side edges, and the
+       n-wells of sense_amp and bl_precharge reach both side edges. Two
+       copies of the whole column side by side at the 4.80 um pitch, placed
+       by a scratch Magic script, first failed nwell.2a where those wells
+       stood 0.4 um apart; with the wells to the edges the pair passed the
+       kit's KLayout deck (sky130A_mr) and Magic's full rules with no
+       marker.
+     - Not covered by the flow, because only one column is drawn; the
+       scratch pair run is not part of CI
    * - D7
      - high
      - With the straps of D1 the read current was 460.5 uA at tt. A run with

@@ -187,8 +187,8 @@ proc bl_precharge::build {} {
     tap nsd 0.45 4.35 16.60
     strap 3.975 16.60
 
-    # Wells
-    rect nwell 0.20 11.85 4.60 17.00
+    # Wells, to both side edges so that the wells of abutting columns merge
+    rect nwell 0 11.85 $width 17.00
 
     # Vertical metal-2 tracks, through the whole block so that the bitlines
     # pass on to the array above

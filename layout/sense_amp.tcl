@@ -287,8 +287,8 @@ proc sense_amp::build {} {
     tap psd 0.50 4.30 32.35
     mcon 0.63 32.35
 
-    # Wells
-    rect nwell 0.20 18.10 4.60 27.65
+    # Wells, to both side edges so that the wells of abutting columns merge
+    rect nwell 0 18.10 $width 27.65
 
     # Vertical metal-2 tracks
     # d only passes through here, unlabelled, and the column labels and joins it.
