@@ -152,6 +152,16 @@ below with its cause and its fix. Figures come from schematic simulations.
 2. With ngspice's default sparse solver the macro bench ran for more than 15
    CPU minutes at tt. KLU is selected for every run of the configuration,
    which halved the time of a 180 ns section of the macro bench.
+3. The whole run on the column of section 9, item 12, took 186.5 CPU
+   minutes against 180. The macro runs needed as many Newton iterations as
+   before the change (about 56,000 at ss_cold) but about 11% more time for
+   each. The access bench's 7,116 timepoints were all set by its 20 ps
+   maximum step, so that step went to 40 ps after a comparison at every
+   corner (section 4 of the design review).
+4. Storing the access bench's two words with initial conditions instead of
+   write cycles was tried to save CPU and dropped: without the writes the
+   reads were faster (4.16 against 4.42 ns at ss_cold, 3.56 against 3.78 ns
+   at fs_cold), so the writes set the worst case that the bench must see.
 
 7 Read path repairs
 ===================

@@ -332,8 +332,16 @@ extracted column.
 
 The access bench was compared with a run at a 10 ps maximum step on the same
 deck at ss_cold, over its first read, before the StrongARM reached its final
-sizes. dout crossed half supply 3.7639 ns after the clock at the bench's
-20 ps step and 3.7635 ns at 10 ps, and sae and rs moved by less than 2 ps.
+sizes. dout crossed half supply 3.7639 ns after the clock at a 20 ps step
+and 3.7635 ns at 10 ps, and sae and rs moved by less than 2 ps. Every one of
+the bench's 7,116 timepoints was then set by the 20 ps maximum, so the step
+went to 40 ps, after runs at both steps at every corner on the column of
+commit 7ba2fdc (the 20 ps runs are those of a whole run of `.ci/run`, the
+40 ps runs single-bench runs). At 40 ps the access time was 0.03 to 0.66%
+longer (4.4241 against 4.4208 ns at ss_cold, 1.9473 against 1.9346 ns at
+ff_hot), the sense resolution within 0.6%, clock to wl_en within 3.5 ps and
+the address lag within 2.3 ps, with 3,617 timepoints and about half the
+CPU time.
 The macro bench's 150 ps step has not been compared with a 10 ps run, which
 would take more than an hour of CPU, and stays listed in signoff/pending.
 
