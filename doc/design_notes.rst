@@ -153,11 +153,12 @@ below with its cause and its fix. Figures come from schematic simulations.
    CPU minutes at tt. KLU is selected for every run of the configuration,
    which halved the time of a 180 ns section of the macro bench.
 3. The whole run on the column of section 9, item 12, took 186.5 CPU
-   minutes against 180. The macro runs needed as many Newton iterations as
-   before the change (about 56,000 at ss_cold) but about 11% more time for
-   each. The access bench's 7,116 timepoints were all set by its 20 ps
-   maximum step, so that step went to 40 ps after a comparison at every
-   corner (section 4 of the design review).
+   minutes against 180. The change had not added Newton iterations to the
+   macro bench (55,872 at ss_cold against 56,568 before it), but the macro
+   runs took 105.4 CPU minutes against 93.8 in the whole run before. The
+   access bench's 7,116 timepoints were all set by its 20 ps maximum step,
+   so that step went to 40 ps after a comparison at every corner (section 4
+   of the design review), and the next whole run took 151.1 CPU minutes.
 4. Storing the access bench's two words with initial conditions instead of
    write cycles was tried to save CPU and dropped: without the writes the
    reads were faster (4.16 against 4.42 ns at ss_cold, 3.56 against 3.78 ns

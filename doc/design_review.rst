@@ -138,9 +138,10 @@ run that covers it.
      - Equalizer and precharge switches of nfet_01v8_lvt at L = 0.5 with
        their bulks at vss, and an equalizer and precharge to VBL for the
        sense nodes.
-     - Row pair_residue (macro bench, every corner): 1.79 mV worst, at
+     - Row pair_residue (macro bench, every corner): 7.09 mV worst, at
        ss_cold, on the extracted column in the whole run of section 3,
-       against 217.7 mV on the first cut
+       against 217.7 mV on the first cut (the narrower switches of D7 raised
+       it from 1.79 mV)
    * - R11
      - high
      - Access read 6.50 ns at ss_cold, 2.28 ns of it one fixed bridge delay
@@ -149,9 +150,9 @@ run that covers it.
        clock gated by a reset latch, the read switches stay closed while the
        StrongARM integrates, the row is cut at sae and the StrongARM was
        resized.
-     - access_time at every corner: 4.81 ns at ss_cold on the extracted
+     - access_time at every corner: 4.42 ns at ss_cold on the extracted
        column in the whole run of section 3 (3.66 ns on the schematic
-       column with estimated loads); sense_resolution (stretch), 1.29 ns at
+       column with estimated loads); sense_resolution (stretch), 1.07 ns at
        fs_cold
    * - R12
      - high
@@ -160,17 +161,17 @@ run that covers it.
      - One sae chain and one restore pulse chain in wl_timing, buffered to
        the columns.
      - read_current, printed for vdda and vddp apart: 340.4 uA at tt
-       (58.5 and 281.9 uA) on the schematic column, and 460.5 uA (76.7 and
-       383.8 uA) on the extracted column in the whole run of section 3,
-       which misses the limit (section 5, D1)
+       (58.5 and 281.9 uA) on the schematic column, and 428.7 uA (67.7 and
+       361.1 uA) on the extracted column in the whole run of section 3,
+       which misses the limit (section 5, D1 and D7)
    * - R13
      - medium
      - VBL rose about 10 mV per read at tt, because the switches left net
        positive charge on every pair.
      - Balanced read switches that open at rs, a faster precharge turn-off,
        charge buckets on the bitlines and a stronger follower.
-     - Row vbl_restore (macro bench, every corner): 23.2 mV worst, at
-       ff_hot, and 11.7 mV at tt on the extracted column in the whole run of
+     - Row vbl_restore (macro bench, every corner): 22.8 mV worst, at
+       ss_cold, and 5.8 mV at tt on the extracted column in the whole run of
        section 3
    * - R14
      - medium
@@ -233,7 +234,7 @@ run that covers it.
 =================
 
 The CPU time and peak memory of each bench were taken from one whole run of
-`.ci/run` on a clean clone of commit 1d108e4, in which `signoff run -j 6`
+`.ci/run` on a clean clone of commit 4865932, in which `signoff run -j 6`
 shared eight cores, with every macro-level bench on the extracted column.
 Every deck now ends with `rusage all`, so the time is ngspice's own elapsed
 time of each run and the memory its "Maximum ngspice program size". The
@@ -250,49 +251,49 @@ following table lists the benches.
      - Budget
    * - macro
      - 6
-     - 974 s (ss_cold)
-     - 93.8 min
-     - 3162 MB
-     - 15 CPU min a run, missed by up to 1.2 min
+     - 1022 s (tt)
+     - 97.6 min
+     - 3160 MB
+     - 15 CPU min a run, missed by up to 2.0 min
    * - access
      - 5
-     - 552 s (ff_hot)
-     - 44.6 min
-     - 3254 MB
-     - 5 CPU min a read, met (three reads, at most 184 s each)
+     - 277 s (ss_cold)
+     - 22.9 min
+     - 3251 MB
+     - 5 CPU min a read, met (three reads, at most 93 s each)
    * - read_current
      - 1
-     - 319 s
-     - 5.3 min
+     - 329 s
+     - 5.5 min
      - 3251 MB
      -
    * - standby
      - 1
-     - 101 s
-     - 1.7 min
-     - 3155 MB
+     - 92 s
+     - 1.5 min
+     - 3154 MB
      -
    * - snm
      - 500
-     - 1.0 s
-     - 4.8 min
+     - 0.9 s
+     - 4.5 min
      - 32 MB
      - 2 s a sample, met
    * - sa_offset
      - 200
-     - 6.2 s
-     - 14.4 min
+     - 7.1 s
+     - 14.1 min
      - 170 MB
-     - 4 s a sample, missed by up to 2.2 s
+     - 4 s a sample, missed by up to 3.1 s (4.2 s on average)
    * - sense_cycle
      - 5
-     - 15.6 s
-     - 1.3 min
-     - 174 MB
+     - 21.5 s
+     - 1.5 min
+     - 173 MB
      -
    * - sense_cycle (column.toml)
      - 3
-     - 17.4 s
+     - 16.5 s
      - 0.8 min
      - 173 MB
      -
@@ -303,14 +304,20 @@ following table lists the benches.
      - not recorded
      -
 
-The planted standby fault reran the standby bench once (113 s, 3155 MB),
+The planted standby fault reran the standby bench once (119 s, 3154 MB),
 the planted logic fault reran the controller bench, and the planted layout
-fault reran LVS of the column. The whole run took 34 min 39 s of wall time
-and 169.4 CPU minutes of user time by the shell's `time`, against 180 CPU
+fault reran LVS of the column. The whole run took 31 min 52 s of wall time
+and 151.1 CPU minutes of user time by the shell's `time`, against 180 CPU
 minutes (R8). The first whole run on the extracted column, on commit
-60ce50f, took 182.6 CPU minutes, over the budget, so the access bench now
-reads each output flip once instead of twice (three reads instead of four),
-which moved no access figure. The largest run held 3.25 GB, so the
+60ce50f, took 182.6 CPU minutes, over the budget, so the access bench reads
+each output flip once instead of twice (three reads instead of four), which
+moved no access figure. A whole run on commit 7ba2fdc, with the access bench
+still at a 20 ps step, took 186.5 CPU minutes. The equalizer and bucket
+change of section 5 (D7) did not add Newton iterations to the macro bench
+(55,872 at ss_cold, against 56,568 for the column before that change in a
+single-bench run), but the macro runs took 105.4 CPU minutes against 93.8 in
+the whole run before, and the access bench's step went to 40 ps (section
+4). The largest run held 3.25 GB, so the
 Makefile's 3.5 GB for each parallel run (R15) still holds.
 
 4 Crossings, step checks and runs not made
@@ -406,7 +413,8 @@ whole run of section 3.
      - medium
      - VBL ended 35.3 mV high after reads at ff_hot, because the buckets were
        sized on the schematic column's estimated loads.
-     - Read-share buckets 0.9/0.8 (23.2 mV at ff_hot, 17.8 mV at ss_cold).
+     - Read-share buckets 0.9/0.8 (23.2 mV at ff_hot, 17.8 mV at ss_cold),
+       0.5/0.8 since D7.
      - vbl_restore (macro bench, every corner)
    * - D6
      - medium

@@ -47,7 +47,7 @@ The macro contains the blocks shown in the following figure.
 ## 2 Results
 
 The figures below come from the whole run of `.ci/run` on a clean clone of
-commit 1d108e4 on 2026-12-26 (`signoff run` on signoff/column.toml and
+commit 4865932 on 2026-12-26 (`signoff run` on signoff/column.toml and
 signoff/microcache.toml, fixed seeds). Every macro-level bench simulates the
 extracted column, with the rest of the macro (decoder, wl_timing, vbl_ref,
 kit buffers and the gate-level controller) from schematic and kit SPICE
@@ -62,34 +62,33 @@ signoff/pending.
 | function_tt, bit errors | 0 | 0 | tt | extracted column | met |
 | function, bit errors | 0 | 0 | every corner | extracted column | met |
 | function_1v4, bit errors (stretch) | 0 | 0 | tt, 1.4 V | extracted column | met |
-| access_time | at most 5 ns | 4.81 ns | ss_cold, 1.5 V | extracted column | met |
+| access_time | at most 5 ns | 4.42 ns | ss_cold, 1.5 V | extracted column | met |
 | model_agreement | at most 15 % | none | | model not built | open |
 | read_snm, lowest of 100 | at least 50 mV | 167.6 mV | sf_hot, 1.5 V | schematic cell | met |
 | write_trip, lowest of 100 | at least 150 mV | 330.0 mV | ff_hot, 1.5 V | schematic cell | met |
 | snm_gain, lowest of 100 (stretch) | at least 1.3 | 0.867 | ss_cold, 1.5 V | schematic cell | missed |
-| sa_offset, sigma of 40 | at most 12 mV | 11.0 mV | fs_cold | extracted column | met |
-| standby_current | at most 50 uA | 39.7 uA | ff_hot | extracted column | met |
-| read_current | at most 350 uA | 460.5 uA | tt | extracted column | open |
+| sa_offset, sigma of 40 | at most 12 mV | 10.2 mV | fs_cold | extracted column | met |
+| standby_current | at most 50 uA | 40.4 uA | ff_hot | extracted column | met |
+| read_current | at most 350 uA | 428.7 uA | tt | extracted column | open |
 | ctrl_bench, failures | 0 | 0 | RTL | Icarus | met |
 | ctrl_reset, unknown outputs | 0 | 0 | RTL | Icarus | met |
 | ctrl_setup_slow, ctrl_hold_slow, ctrl_setup_fast, ctrl_hold_fast, ctrl_route | slack at least 0, no violation | none | | flow not built | open |
-| vbl_idle (own row) | at most 30 mV | 5.6 mV | sf_hot | extracted column | met |
-| vbl_restore (own row) | at most 30 mV | 23.2 mV | ff_hot | extracted column | met |
-| pair_residue (own row) | at most 10 mV | 1.79 mV | ss_cold | extracted column | met |
+| vbl_idle (own row) | at most 30 mV | 4.7 mV | sf_hot | extracted column | met |
+| vbl_restore (own row) | at most 30 mV | 22.8 mV | ss_cold | extracted column | met |
+| pair_residue (own row) | at most 10 mV | 7.09 mV | ss_cold | extracted column | met |
 | sae_pulses (own row) | at most 1 | 1 | every corner | extracted column | met |
-| restore_hold (own row) | at most 10 mV | 2.02 mV | ss_cold | extracted column | met |
-| sense_resolution (own row, stretch) | at most 1.0 ns | 1.29 ns | fs_cold, 1.5 V | extracted column | missed |
+| restore_hold (own row) | at most 10 mV | 2.33 mV | ss_cold | extracted column | met |
+| sense_resolution (own row, stretch) | at most 1.0 ns | 1.07 ns | fs_cold, 1.5 V | extracted column | missed |
 | column_reads (column.toml) | 0 | 0 | tt, ss_cold, ff_hot | extracted column | met |
 
-Read access time was 2.77 ns at tt, 2.00 ns at ff_hot, 2.26 ns at sf_hot and
-4.35 ns at fs_cold, all at 1.5 V. Of the 460.5 uA of read current, 76.7 uA
-was drawn from vdda and 383.8 uA from vddp, against 326.2 uA for the
-schematic column with no wire loads: the column's own wiring on the lines
-that switch in every read costs about 130 uA, and the row stays open. The
-sense-amplifier offset sigma was 11.0 mV at fs_cold and 9.2 mV at ss_cold,
-and at most 5.1 mV at the other corners. The column's configuration ended
-SIGNOFF PASS and the macro's SIGNOFF OPEN, with every failing item on
-signoff/pending.
+Read access time was 2.65 ns at tt, 1.95 ns at ff_hot, 2.22 ns at sf_hot and
+3.78 ns at fs_cold, all at 1.5 V. Of the 428.7 uA of read current, 67.7 uA
+was drawn from vdda and 361.1 uA from vddp. The row stays open after three
+recorded attempts (doc/attempts/read_current_1.rst to read_current_3.rst),
+the last of which splits the current by consumer. The sense-amplifier
+offset sigma was 10.2 mV at fs_cold and 8.8 mV at ss_cold, and at most
+5.9 mV at the other corners. The column's configuration ended SIGNOFF PASS
+and the macro's SIGNOFF OPEN, with every failing item on signoff/pending.
 
 ## 3 Layout
 
