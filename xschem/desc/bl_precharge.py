@@ -13,8 +13,9 @@ DEVICES = [
     # At ss_cold an lvt nfet with 0.75 V of gate drive carries about four times
     # the current at L = 0.5 that it carries at L = 0.15, so the switches that
     # pass VDD/2 are long. pre and pd switch in every read, so the switches are
-    # no wider than the pair residue at ss_cold needs: at twice these widths
-    # it was under 2 mV against 10 mV, for about 20 uA more read current.
+    # no wider than the pair residue at ss_cold needs: at twice these widths,
+    # with col_write's sense-node equalizer at 2/0.5, it was under 2 mV
+    # against 10 mV, for about 20 uA more read current.
     ("MEQN",  "nfet_01v8_lvt", 2.00, 0.50, 1, "bl",          "pre",   "blb",         "vss",  "L = 0.5 conducts best at VDD/2"),
     ("MEQP",  "pfet_01v8",     2.00, 0.15, 1, "bl",          "pd_b",  "blb",         "vdda", "helps near a full rail"),
 
