@@ -18,12 +18,11 @@ RUN_PEAK_KB ?= 3500000
 JOBS        := $(shell awk -v peak=$(RUN_PEAK_KB) -v cores=$$(nproc) \
                  '/^MemAvailable:/ { n = int($$2 / peak); if (n > cores) n = cores; if (n < 1) n = 1; print n }' /proc/meminfo)
 
-CELLS       := $(basename $(notdir $(wildcard xschem/desc/*.py)))
-SCHEMATICS  := $(CELLS:%=xschem/%.sch)
+CELLS       := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS    := $(CELLS:%=$(BUILD)/xschem/%.spice)
 PLAIN       := $(CELLS:%=$(BUILD)/plain/%.spice)
 
-.PHONY: all deps netlists schematics benches rtl layout plots test bench signoff check crossings clean
+.PHONY: all deps netlists benches rtl layout plots test bench signoff check crossings grid yield clean
 
 all: deps netlists rtl layout
 
@@ -37,11 +36,6 @@ deps:
 # ------------------------------------------------------------------------------
 # Schematics and netlists
 # ------------------------------------------------------------------------------
-
-schematics: $(SCHEMATICS)
-
-xschem/%.sch: xschem/desc/%.py xschem/schgen.py
-	$(PYTHON) xschem/schgen.py $*
 
 netlists: $(NETLISTS) $(PLAIN)
 
@@ -148,3 +142,6 @@ check: test signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# The controller's place and route
+-include flow/flow.mk
