@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from model import macro_check, pattern
-from model.waveform import WaveformError
+from measure import macro_check, pattern
+from measure.waveform import WaveformError
 
 VDD = 1.5
 NS = 1e-9

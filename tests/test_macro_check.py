@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from model import macro_check, pattern
-from model.waveform import WaveformError, average, crossing, read_table, rising_crossings
+from measure import macro_check, pattern
+from measure.waveform import WaveformError, average, crossing, read_table, rising_crossings
 
 VDD = 1.8
 NS = 1e-9

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.snm import SweepError, load_sweep, read_snm, write_trip
+from measure.snm import SweepError, load_sweep, read_snm, write_trip
 
 SUPPLY = 1.5
 POINTS = 301
@@ -270,7 +270,7 @@ def write_bench_files(folder, trip_q, trip_qb):
 
 def run_bench(folder):
     environment = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(SUPPLY), "PATH": "/usr/bin:/bin"}
-    return subprocess.run([sys.executable, "-m", "model.snm_bench"], cwd=ROOT, env=environment,
+    return subprocess.run([sys.executable, "-m", "measure.snm_bench"], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
 
 

@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from model.snm import SweepError, load_sweep, read_snm, write_trip
+from measure.snm import SweepError, load_sweep, read_snm, write_trip
 
 Q, QB, BL, BLB = "v(xcell.q)", "v(xcell.qb)", "v(bl)", "v(blb)"
 SWEEP = "v-sweep"

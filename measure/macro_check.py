@@ -3,7 +3,7 @@
 # ==============================================================================
 """Print the figures of a macro-level bench as name = value lines.
 
-    python3 -m model.macro_check BENCH      (in a run folder, or with SIGNOFF_DIR set)
+    python3 -m measure.macro_check BENCH      (in a run folder, or with SIGNOFF_DIR set)
 """
 
 import math
@@ -13,8 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import pattern
-from model.waveform import WaveformError, logic_level, rising_crossings, sample, read_table, crossing, average
+from measure import pattern
+from measure.waveform import WaveformError, logic_level, rising_crossings, sample, read_table, crossing, average
 
 NS = 1e-9
 VBL_SETTLE_NS = 0.05      # VBL is read this long before a rising edge
@@ -179,7 +179,7 @@ FIGURES = {"macro": macro, "access": access, "read_current": read_current, "stan
 
 def main(arguments):
     if len(arguments) != 1 or arguments[0] not in FIGURES:
-        print(f"usage: python3 -m model.macro_check {{{'|'.join(FIGURES)}}}", file=sys.stderr)
+        print(f"usage: python3 -m measure.macro_check {{{'|'.join(FIGURES)}}}", file=sys.stderr)
         return 2
     bench = arguments[0]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))

@@ -58,6 +58,11 @@ def standby_cycles():
     return [Cycle(True, 0, checkerboard(0)), Cycle(True, 15, checkerboard(15))] + [Cycle(False, 0, 0, enable=False)] * 4
 
 
+def path_cycles():
+    """Two reads whose addresses flip every bit, for the controller and row path alone."""
+    return [Cycle(False, 3, 0), Cycle(False, 12, 0)]
+
+
 def edge(start_ns, index):
     return start_ns + index * PERIOD_NS
 
@@ -69,4 +74,5 @@ BENCHES = {
     "access": (access_cycles(), 40.0, None, 20.0),
     "read_current": (read_current_cycles(), 40.0, None, 20.0),
     "standby": (standby_cycles(), 40.0, None, 20.0),
+    "path": (path_cycles(), 10.0, None, 5.0),
 }
