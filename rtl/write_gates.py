@@ -2,7 +2,8 @@
 # ==============================================================================
 # write_gates.py  gate-level controller as a SPICE subcircuit
 # ==============================================================================
-"""Write the Yosys netlist of sram_ctrl as subcircuit sram_ctrl_gates.
+"""Write a gate-level netlist of sram_ctrl, from Yosys or from the routed
+flow, as subcircuit sram_ctrl_gates.
 
     python3 rtl/write_gates.py GATES.v OUT.spice
 """
@@ -52,30 +53,52 @@ def node(net):
     raise NetlistError(f"cannot name the net '{net}'")
 
 
+DECLARATION = re.compile(r"(module|input|output|inout|wire)\b.*", flags=re.S)
+INSTANCE = re.compile(r"(sky130_fd_sc_hd__\w+)\s+(\\\S+|[\w$]+)\s*\((.*)\)", flags=re.S)
+CONNECTION = re.compile(r"\s*\.(\w+)\s*\(\s*([^()]*?)\s*\)\s*")
+
+
 def instances(text):
-    """Cell type, instance name and pin map of every kit cell in the module."""
-    body = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
-    if re.search(r"^\s*assign\b", body, flags=re.M):
-        raise NetlistError("the netlist still holds an assign; buffer it in synthesis")
+    """Cell type, instance name and pin map of every kit cell in the module.
+
+    Every statement must be a declaration or a kit cell, so that a line the
+    parser does not know is never dropped unseen.
+    """
+    body = re.sub(r"/\*.*?\*/|//[^\n]*", "", text, flags=re.S)
+    body = re.sub(r"\bendmodule\b", ";", body)
     found = []
-    for match in re.finditer(r"(sky130_fd_sc_hd__\w+)\s+(\S+)\s*\((.*?)\);", body, flags=re.S):
+    for statement in (part.strip() for part in body.split(";")):
+        if not statement or DECLARATION.fullmatch(statement):
+            continue
+        if re.match(r"assign\b", statement):
+            raise NetlistError("the netlist still holds an assign; buffer it in synthesis")
+        match = INSTANCE.fullmatch(statement)
+        if not match:
+            raise NetlistError(f"cannot read the statement '{' '.join(statement.split())[:80]}'")
         cell, name, pins = match[1], match[2].lstrip("\\"), match[3]
-        connections = dict(re.findall(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)", pins))
+        parts = pins.split(",") if pins.strip() else []
+        connections = {}
+        for part in parts:
+            pin = CONNECTION.fullmatch(part)
+            if not pin:
+                raise NetlistError(f"cannot read the connection '{part.strip()}' of {name}")
+            connections[pin[1]] = pin[2]
         found.append((cell, name, connections))
     if not found:
         raise NetlistError("no kit cells in the netlist")
     return found
 
 
-def subcircuit(text, pins):
-    lines = ["* " + "=" * 78, "* sram_ctrl_gates.spice  sram_ctrl mapped onto sky130_fd_sc_hd", "* " + "=" * 78,
-             "* Written by rtl/write_gates.py from the Yosys netlist.", ""]
-    ports = " ".join(PORTS)
-    lines += [f".subckt sram_ctrl_gates {ports}"]
-    used = set()
+def cell_lines(text, pins):
+    """Instance lines in the kit's pin order, and every node that they use."""
+    lines, used = [], set()
     for index, (cell, name, connections) in enumerate(instances(text)):
         if cell not in pins:
             raise NetlistError(f"{cell} is not in the kit")
+
+        # Tap, fill and decap cells have supply pins alone and no logic.
+        if all(pin in SUPPLIES for pin in pins[cell]):
+            continue
         nodes = []
         for pin in pins[cell]:
             if pin in SUPPLIES:
@@ -86,10 +109,18 @@ def subcircuit(text, pins):
                 raise NetlistError(f"pin {pin} of {name} ({cell}) is not connected")
         used.update(nodes)
         lines += [f"x{index} {' '.join(nodes)} {cell}"]
+    return lines, used
+
+
+def subcircuit(text, pins, source="sram_ctrl_gates.v", target="sram_ctrl_gates.spice"):
+    lines = ["* " + "=" * 78, f"* {target}  sram_ctrl mapped onto sky130_fd_sc_hd", "* " + "=" * 78,
+             f"* Written by rtl/write_gates.py from {source}.", ""]
+    lines += [f".subckt sram_ctrl_gates {' '.join(PORTS)}"]
+    cells, used = cell_lines(text, pins)
     missing = [port for port in PORTS if port not in used]
     if missing:
         raise NetlistError(f"ports {' '.join(missing)} reach no cell")
-    lines += [".ends sram_ctrl_gates", ""]
+    lines += cells + [".ends sram_ctrl_gates", ""]
     return "\n".join(lines)
 
 
@@ -100,7 +131,7 @@ def main(arguments):
     source, target = Path(arguments[0]), Path(arguments[1])
     try:
         pins = kit_pins(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_SPICE)
-        text = subcircuit(source.read_text(), pins)
+        text = subcircuit(source.read_text(), pins, source.name, target.name)
     except (NetlistError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

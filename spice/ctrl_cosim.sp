@@ -7,7 +7,7 @@
 + a3 a2 a1 a0
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 + pre_b wl_en we_en rd_en
-+ tctrl=0.135n tlag=0.28n tphase=0.51n
++ tctrl=0.48n tlag=-0.05n tphase=0.57n
 
 * ------------------------------------------------------------------------------
 * Input bridges
@@ -44,10 +44,13 @@ actrl [clk_i rst_n_i ce_i we_i addr3_i addr2_i addr1_i addr0_i
 * Clock-to-output delay
 * ------------------------------------------------------------------------------
 
-* The gate-level controller's delays at ss_cold are modelled here rather than
-* in the RTL. wl_en and pre_b come from the clock through a latch gate, tctrl
-* after the clock pin. The registers land later: the address and data tlag
-* after wl_en, and we_en and rd_en tphase after it.
+* The routed controller's delays at ss_cold are modelled here rather than in
+* the RTL. They come from the access bench on the routed gate-level netlist
+* (0.55 ns from the clock pin to wl_en, the address 0.05 ns ahead of wl_en,
+* the phase outputs 0.57 ns after it). wl_en and pre_b come from the clock
+* through a delay chain and a latch gate, tctrl after the clock pin. The
+* address and data land tlag after wl_en, which is negative because the chain
+* holds wl_en back, and we_en and rd_en land tphase after it.
 * From clk to an output, both at vdd/2, the bridges and d_cosim add 70 ps to
 * tctrl. The input bridge samples only at accepted timepoints, so an output
 * can land up to one maximum step later still.

@@ -5,7 +5,7 @@
 .include sram_core.sp
 .include row_decoder.sp
 .include column.sp
-.include ../build/rtl/sram_ctrl_gates.spice
+.include ../build/rtl/sram_ctrl_routed.spice
 
 .subckt sram16x16 clk rst_n ce we addr3 addr2 addr1 addr0
 + din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0

@@ -14,9 +14,9 @@ DECK = ROOT / "tests" / "cases" / "cosim_probe.sp"
 LIBRARY = ROOT / "build" / "rtl" / "sram_ctrl_cosim.so"
 SOURCES = [ROOT / "rtl" / "sram_ctrl.sv", ROOT / "rtl" / "sram_ctrl_cosim.sv"]
 
-TCTRL = 0.135e-9
-TLAG = 0.28e-9
-TPHASE = 0.51e-9
+TCTRL = 0.48e-9
+TLAG = -0.05e-9
+TPHASE = 0.57e-9
 
 # Input bridge, d_cosim and half of the 100 ps output edge add to tctrl.
 BRIDGES = 10e-12 + 10e-12 + 50e-12
@@ -166,7 +166,7 @@ def test_access_pulses_fit_the_high_phase(figures):
         assert down <= clock_falls[cycle] + TCTRL + BRIDGES + TOLERANCE
 
 
-def test_address_lags_wordline_enable(figures):
+def test_address_against_wordline_enable(figures):
     address = sorted(t for bit in range(4) for t in sum(edges(figures, f"a{bit}"), []))
     wordline = edges(figures, "wl_en")[0]
     first_write = wordline[0]
