@@ -28,9 +28,9 @@ all: deps netlists rtl layout
 
 # Packages and tools every bench needs, checked as continuous integration does
 deps:
-	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
-	    $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
-	@for tool in ngspice xschem yosys magic signoff; do \
+	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib" 2>/dev/null || \
+	    $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
+	@for tool in ngspice xschem yosys magic openroad signoff; do \
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 # ------------------------------------------------------------------------------
@@ -99,8 +99,17 @@ $(BUILD)/column/column.spice: spice/column.sp $(COLUMN_LEAVES:%=$(BUILD)/plain/%
 	@mkdir -p $(@D)
 	cat $^ > $@
 
-# Picture of the drawn column for the README
-plots: doc/column_layout.png
+# Pictures for the README and the datasheet. The read waveforms come from the
+# access bench of the last whole run (make check), the model's curves from the
+# records of make grid and make yield.
+PLOT_ACCESS := build/signoff/microcache/spec/access/tt_vdd_1.5/blocks/access.txt
+
+plots: all doc/column_layout.png doc/butterfly.png
+
+doc/butterfly.png doc/read_waveforms.png doc/model_grid.png &: doc/plot_datasheet.py runs/grid.txt runs/yield.txt
+	@test -s $(PLOT_ACCESS) || { echo "$(PLOT_ACCESS) is missing: run make check first"; exit 1; }
+	signoff sim $(CONFIG) snm --corner ss_cold --samples 0 --out build/plots > build/plots.log 2>&1 || { cat build/plots.log; exit 1; }
+	$(PYTHON) doc/plot_datasheet.py build/plots/spec/snm/ss_cold $(PLOT_ACCESS) runs/grid.txt runs/yield.txt doc
 
 doc/column_layout.png: $(BUILD)/layout/column.gds doc/plot_layout.py
 	@$(PYTHON) -c "import klayout.lay" 2>/dev/null || \
@@ -134,6 +143,22 @@ crossings: all
 	   echo; \
 	   signoff sim -j $(JOBS) --out build/crossings $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) 2>&1; \
 	   status=$$?; echo; echo "exit status $$status"; } | tee runs/crossings.txt
+
+# The access model over the supply and temperature grid, and its read yield
+# from fixed-seed mismatch runs, outside CI. Each model run holds about 1 GB.
+# The records keep misses and failed runs too.
+GRID         := signoff/grid/grid.toml
+GRID_CORNERS := $(shell sed -n 's/^name *= *"\(tt_[^"]*\)"/\1/p' $(GRID) | paste -sd, -)
+GRID_JOBS    := $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ { n = int($$2 / 1300000); if (n > cores) n = cores; if (n < 1) n = 1; print n }' /proc/meminfo)
+
+grid yield: all
+	@mkdir -p runs
+	@bench=$$( [ $@ = grid ] && echo access_model || echo read_yield ); \
+	 { echo "make $@, $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD)"; \
+	   echo "signoff sim -j $(GRID_JOBS) --out build/$@ $(GRID) $$bench --corner $(GRID_CORNERS)"; \
+	   echo; \
+	   signoff sim -j $(GRID_JOBS) --out build/$@ $(GRID) $$bench --corner $(GRID_CORNERS) 2>&1; \
+	   status=$$?; echo; echo "exit status $$status"; } | tee runs/$@.txt
 
 # The continuous integration entry point
 check: test signoff

@@ -2,7 +2,7 @@
 # ==============================================================================
 # gen_benches.py  types out the macro-level ngspice benches
 # ==============================================================================
-"""Write benches/macro.sp, access.sp, read_current.sp and standby.sp.
+"""Write benches/macro.sp, access.sp, read_current.sp, standby.sp and path.sp.
 
     python3 benches/gen_benches.py
 """
@@ -13,7 +13,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 
-from model import pattern  # noqa: E402
+from measure import pattern  # noqa: E402
 
 EDGE_NS = 0.2          # input and clock edges
 SOURCE_OHM = 200       # input driver impedance
@@ -96,6 +96,8 @@ def main():
         "access": deck("clock to output over reads that flip every bit", "access", 40, clock + core + sense + controller + douts, gates=True),
         "read_current": deck("supply current in back-to-back reads", "read_current", 50, clock + supplies, gates=True),
         "standby": deck("array supply current when idle", "standby", 100, clock + ["i(vvdda)"]),
+        "path": deck("controller and row path from clock to sae", "path", 40,
+                     clock + ["v(xdut.wl_en)", "v(xdut.xcore.sae)", "v(xdut.xcore.wl3)", "v(xdut.xcore.wl12)"], gates=True),
     }
     for name, text in decks.items():
         (HERE / f"{name}.sp").write_text(text)
