@@ -346,3 +346,51 @@ below with its cause and its fix. Figures come from schematic simulations.
     1.27 um. They now reach both edges and merge with the neighbour's, as
     col_write's already did, and the pair passed KLayout's and Magic's
     decks.
+
+10 Access model and controller flow
+===================================
+
+The figures below come from single-bench runs of the access bench
+(``signoff sim signoff/microcache.toml access``) on the extracted column,
+with the model's block runs in the same bench.
+
+1. The first model took its sense delay from a column run whose sae rose in
+   0.06 ns (20 to 80%) through 500 ohm, while the macro's sae rises in
+   0.26 ns at tt and 0.33 ns at ss_cold behind its driver and 16 columns.
+   The StrongARM decided in 0.28 ns in the block run against 0.51 ns in the
+   macro at tt, and the model read 7% short there. The path run now records
+   the shape of the sae edge as the core drives it, and the column's sense
+   run replays that shape. The row cut, 0.19 ns after sae at ss_cold, is
+   replayed the same way.
+2. The cell current falls as its bitline falls, so a constant current gave
+   347 mV of bitline signal at sae at ss_cold against about 250 mV in the
+   macro. The cell current is now taken at VBL and 0.3 V below it, and the
+   signal follows the resulting exponential approach.
+3. At the cold corners the StrongARM's decision depends strongly on the
+   common mode at its inputs. The column's sense run at ss_cold with its VBL
+   held 50 mV low decided in 0.90 ns against 0.60 ns, about 6 ps per mV. In
+   the macro, VBL sits 20 to 26 mV below half supply through back-to-back
+   accesses (vbl_restore) and the high bitline stands 20 to 30 mV lower at
+   sae than in the column run, whose reference serves one column. The model
+   therefore reads 9 to 12% short at ss_cold and fs_cold (limit 15%), and
+   within 1% at the warm corners. Replaying the macro's VBL would need the
+   macro's own access charge, which the model must not take from the macro.
+4. Eight columns in one deck, each with its own mismatch draw, took 66 s for
+   their offset search against 34 s for eight decks of one column, because
+   the step control follows the union of their edges. Each offset sample of
+   the model is its own deck.
+5. The flow could not meet the address lag check (a[3:0] no later than wl_en
+   plus the 0.3 ns margin of the replica) at the slow Liberty with wl_en
+   taken straight from the clock gate, because the address registers' clock
+   to output is longer than the AND gate's. The flow puts three clkbuf_1
+   ahead of each clock-gate AND, which moved the clock pin to wl_en from
+   0.21 to 0.55 ns at ss_cold and the access time from 4.42 to 4.56 ns; the
+   address now lands 0.05 ns ahead of wl_en. The function benches' bridge
+   delays follow the routed netlist (tctrl 0.48 ns, tlag -0.05 ns, tphase
+   0.57 ns).
+6. With the sense chain started from the replica's row select, the planted
+   fault of this part, sae fires before the selected row opens, and the
+   wordline cut then holds the row shut. The path measurement first stopped
+   there with an error. A row that never opens is now measured as no
+   integration time, so the model gives no bitline signal and the
+   read_signal row fails, instead of the bench failing to run.

@@ -86,7 +86,10 @@ covers it. Severity is that of the failing case had it gone unfixed.
        controller's slack.
      - A second configuration of kind analog for the drawn column, and a flow
        script that prints slack.
-     - Not built yet, listed in signoff/pending
+     - signoff/column.toml (DRC, LVS, extraction, column_reads); the ctrl_flow
+       bench (flow/ctrl_flow.py on the routed controller) and its rows
+       ctrl_setup_slow, ctrl_hold_slow, ctrl_setup_fast, ctrl_hold_fast and
+       ctrl_route
    * - C1
      - high
      - A resistor, NMOS diode and resistor branch puts VBL at a fixed fraction
@@ -102,17 +105,21 @@ covers it. Severity is that of the failing case had it gone unfixed.
      - medium
      - A fixed 1.0 ns bridge delay leaves out the controller's clock tree and
        output buffer, so the access bench reads about 1.2 ns short.
-     - The bridge delay is 2.2 ns, the estimate of a routed controller at the
-       slow corner. The flow must confirm it.
-     - access_time; the flow's bound is listed in signoff/pending
+     - The timing benches simulate the routed controller as kit transistors,
+       so no bridge delay stands on the measured path. The flow bounds the
+       clock pin to wl_en and pre_b by 2.0 ns and to the registered outputs
+       by 3.0 ns at the slow Liberty.
+     - access_time at every corner; ctrl_setup_slow and ctrl_setup_fast
    * - C3
      - medium
      - An address bit later than wl_en opens the previous row in a write.
-     - The address bridges lag wl_en by 0.3 ns in every macro bench, and the
-       replica delay in wl_timing carries a 0.3 ns margin for it. The flow
-       must hold the lag to 0.3 ns.
-     - function at every corner; the flow's bound is listed in
-       signoff/pending
+     - The replica delay in wl_timing carries a 0.3 ns margin for the
+       address. The flow checks a[3:0] against wl_en with that margin at
+       both Liberty corners (a data check in flow/sram_ctrl.sdc), and the
+       routed controller lands the address 0.05 ns ahead of wl_en at
+       ss_cold, which the function benches' bridges follow.
+     - ctrl_setup_slow and ctrl_setup_fast (the lag check is the worst
+       setup path); function at every corner
 
 2 Findings on the first cut and the revised plan
 ================================================
@@ -189,8 +196,12 @@ run that covers it.
    * - R16
      - low
      - Every leaf schematic is a row of symbols joined by labels.
-     - Left for the later work on drawn schematics.
-     - Not covered yet
+     - Every leaf is a drawn xschem schematic, with the size and reason of
+       each device beside it, and the generator is gone.
+     - netgen on the netlists of each drawn schematic and the generated one
+       it replaced, run once and recorded under runs/schematics (every cell
+       matches uniquely, with equal devices and properties); LVS of the
+       column in signoff/column.toml
    * - R17
      - high
      - A p-well at VBL would be forward-biased by VDD/2 whenever a bitline is
