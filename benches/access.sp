@@ -119,12 +119,12 @@ xload14 dout14 0 0 vload vload load14 sky130_fd_sc_hd__inv_1
 xload15 dout15 0 0 vload vload load15 sky130_fd_sc_hd__inv_1
 
 .control
-save v(clk) v(xdut.xcore.vbl) v(xdut.xcore.sae) v(xdut.xcore.xcol0.set_b) v(xdut.xcore.xcol0.rst_b) v(xdut.wl_en) v(xdut.a0) v(xdut.a1) v(xdut.a2) v(xdut.a3) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+save v(clk) v(xdut.xcore.vbl) v(xdut.xcore.sae) v(xdut.xcore.xcol0.set_b) v(xdut.xcore.xcol0.rst_b) v(xdut.wl_en) v(xdut.a0) v(xdut.a1) v(xdut.a2) v(xdut.a3) v(xdut.pre_b) v(xdut.we_en) v(xdut.rd_en) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 tran 1n 140.0n 0 40p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata access.txt v(clk) v(xdut.xcore.vbl) v(xdut.xcore.sae) v(xdut.xcore.xcol0.set_b) v(xdut.xcore.xcol0.rst_b) v(xdut.wl_en) v(xdut.a0) v(xdut.a1) v(xdut.a2) v(xdut.a3) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+wrdata access.txt v(clk) v(xdut.xcore.vbl) v(xdut.xcore.sae) v(xdut.xcore.xcol0.set_b) v(xdut.xcore.xcol0.rst_b) v(xdut.wl_en) v(xdut.a0) v(xdut.a1) v(xdut.a2) v(xdut.a3) v(xdut.pre_b) v(xdut.we_en) v(xdut.rd_en) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 rusage all
 .endc
 

@@ -90,10 +90,12 @@ def main():
     supplies = ["i(vvdda)", "i(vvddp)"]
     sense = ["v(xdut.xcore.xcol0.set_b)", "v(xdut.xcore.xcol0.rst_b)"]
     controller = ["v(xdut.wl_en)"] + [f"v(xdut.a{bit})" for bit in range(4)]
+    phases = ["v(xdut.pre_b)", "v(xdut.we_en)", "v(xdut.rd_en)"]
     pairs = [f"v(xdut.xcore.xcol{bit}.{node})" for bit in range(pattern.BITS) for node in ("bl", "blb", "sa_bl", "sa_blb")]
     decks = {
         "macro": deck("power-up, checkerboard and inverse at 50 MHz", "macro", 150, clock + core + douts + pairs),
-        "access": deck("clock to output over reads that flip every bit", "access", 40, clock + core + sense + controller + douts, gates=True),
+        "access": deck("clock to output over reads that flip every bit", "access", 40,
+                       clock + core + sense + controller + phases + douts, gates=True),
         "read_current": deck("supply current in back-to-back reads", "read_current", 50, clock + supplies, gates=True),
         "standby": deck("array supply current when idle", "standby", 100, clock + ["i(vvdda)"]),
         "path": deck("controller and row path from clock to sae", "path", 40,

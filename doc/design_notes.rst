@@ -382,12 +382,23 @@ with the model's block runs in the same bench.
 5. The flow could not meet the address lag check (a[3:0] no later than wl_en
    plus the 0.3 ns margin of the replica) at the slow Liberty with wl_en
    taken straight from the clock gate, because the address registers' clock
-   to output is longer than the AND gate's. The flow puts three clkbuf_1
-   ahead of each clock-gate AND, which moved the clock pin to wl_en from
-   0.21 to 0.55 ns at ss_cold and the access time from 4.42 to 4.56 ns; the
-   address now lands 0.05 ns ahead of wl_en. The function benches' bridge
-   delays follow the routed netlist (tctrl 0.48 ns, tlag -0.05 ns, tphase
-   0.57 ns).
+   to output is longer than the AND gate's. Three clkbuf_1 ahead of each
+   clock-gate AND met it, but they delayed both edges, and the flow's
+   mapping of the phase outputs (an XOR, an AND and a buf_4 on we_en) was
+   slower than Yosys's. wl_en and pre_b fell 0.35 ns later and we_en 0.4 ns
+   later after the falling edge, which shortened the restore phase, and the
+   sense nodes ended the first write 20.0 mV from VBL at ss_cold in the
+   whole run of commit 3732811 (pair_residue, limit 10 mV; 7.09 mV before).
+   The clock now enters each clock-gate AND twice, on pin A directly and on
+   pin B behind the delay cells, so only the rising edge waits, and OpenSTA
+   times the AND through pin B alone, which is exact for the rise that the
+   lag check needs. Giving the phase outputs the gates of Yosys's mapping
+   still left we_en 1.14 ns after the falling edge at ss_cold, because the
+   falling-edge flop's clock to Q and the port buffer stood in the path, so
+   we_en now also passes an AND with the clock and falls 0.36 ns after the
+   falling edge. The same AND on rd_en delayed its rise, which gates sae,
+   and the access time at ss_cold went from 4.52 to 4.75 ns, so rd_en keeps
+   the two gates alone; the precharge does not wait for it.
 6. With the sense chain started from the replica's row select, the planted
    fault of this part, sae fires before the selected row opens, and the
    wordline cut then holds the row shut. The path measurement first stopped

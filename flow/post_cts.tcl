@@ -8,9 +8,10 @@
 
 # The address flops' clock to Q is longer than the clock gate's AND, so wl_en
 # would lead the address by more than the replica's margin. Delay cells ahead
-# of pin A of both AND gates hold wl_en and pre_b back until every address bit
-# meets its check. repair_timing does not buffer the clock taken as data, so
-# the cells are inserted here and kept untouched afterwards.
+# of pin B of both AND gates hold the rising edges of wl_en and pre_b back
+# until every address bit meets its check, while pin A still ends them at the
+# falling edge. repair_timing does not buffer the clock taken as data, so the
+# cells are inserted here and kept untouched afterwards.
 set lag_cell    sky130_fd_sc_hd__clkbuf_1
 set lag_gates   {wl_en_and pre_b_and}
 set lag_limit   12
@@ -32,7 +33,7 @@ set count 0
 while {[address_slack] < $::env(SETUP_SLACK_MARGIN) && $count < $lag_limit} {
     foreach gate $lag_gates {
         set origin [lmap value [[[ord::get_db_block] findInst $gate] getLocation] {ord::dbu_to_microns $value}]
-        insert_buffer -buffer_cell $lag_cell -load_pins [get_pins $gate/A] \
+        insert_buffer -buffer_cell $lag_cell -load_pins [get_pins $gate/B] \
             -buffer_name ${gate}_lag_$count -location $origin
         set_dont_touch [get_cells ${gate}_lag_${count}*]
     }

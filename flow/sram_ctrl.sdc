@@ -24,10 +24,14 @@ set_timing_derate -late  1.05
 
 # wl_en and pre_b are the clock itself, through an AND gated by a latch that
 # is transparent only while clk is low. The latch output therefore moves only
-# while the AND is held low, so its arc through B is disabled and OpenSTA
-# times each output as the clock taken as data, from the clock source through
-# pin A. The latch keeps its own setup to the rising edge.
-set_disable_timing -from B -to X [get_cells {wl_en_and pre_b_and}]
+# while the AND is held low, so its arc through C is disabled and OpenSTA
+# times each output as the clock taken as data. The clock reaches the AND on
+# pin A directly and on pin B behind the lag cells. The rising edge waits for
+# pin B, and pin A ends the pulse at the falling edge. OpenSTA would take the
+# earlier pin A for the rise too, so only the arc through B is timed, which is
+# exact for the rise that the lag check needs and late for the fall.
+set_disable_timing -from A -to X [get_cells {wl_en_and pre_b_and}]
+set_disable_timing -from C -to X [get_cells {wl_en_and pre_b_and}]
 
 # ------------------------------------------------------------------------------
 # Inputs

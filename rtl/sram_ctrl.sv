@@ -69,10 +69,13 @@ module sram_ctrl (
 
 `ifdef SYNTHESIS
     // Kit cells by name, because Yosys turns a reset latch into a plain latch
-    // with its gate and data decoded from rst_n.
+    // with its gate and data decoded from rst_n. The clock enters each AND
+    // twice: the flow delays pin B until the address leads wl_en, and pin A
+    // ends the access at the falling edge without that delay, so the restore
+    // phase keeps its length.
     sky130_fd_sc_hd__dlrtn_1 gate_latch (.D(ce), .GATE_N(clk), .RESET_B(rst_n), .Q(access_gate));
-    sky130_fd_sc_hd__and2_2  wl_en_and  (.A(clk), .B(access_gate), .X(wl_en));
-    sky130_fd_sc_hd__and2_2  pre_b_and  (.A(clk), .B(access_gate), .X(pre_b));
+    sky130_fd_sc_hd__and3_2  wl_en_and  (.A(clk), .B(clk), .C(access_gate), .X(wl_en));
+    sky130_fd_sc_hd__and3_2  pre_b_and  (.A(clk), .B(clk), .C(access_gate), .X(pre_b));
 `else
     always_latch begin
         if (!rst_n)
@@ -94,8 +97,23 @@ module sram_ctrl (
     // before the flops' reset-to-Q delay has passed.
     logic write_phase, read_phase;
 
-    assign write_phase  = (write_rise  ^ write_fall)  & rst_n;
+    // we_en also passes an AND with the clock, so that it ends at the falling
+    // edge itself and not a flop's clock to Q later, because the precharge
+    // waits for it to fall. The pair toggles only at the edges that open or
+    // have already closed that AND, so it cannot glitch. rd_en keeps the
+    // shorter path, because it gates sae and the precharge does not wait for it.
+`ifdef SYNTHESIS
+    logic write_hold_n, read_hold_n, write_armed;
+
+    sky130_fd_sc_hd__o21ai_1 write_hold (.A1(write_rise), .A2(write_fall), .B1(rst_n), .Y(write_hold_n));
+    sky130_fd_sc_hd__a21oi_2 write_gate (.A1(write_rise), .A2(write_fall), .B1(write_hold_n), .Y(write_armed));
+    sky130_fd_sc_hd__and2_4  write_and  (.A(clk), .B(write_armed), .X(write_phase));
+    sky130_fd_sc_hd__o21ai_1 read_hold  (.A1(read_rise),  .A2(read_fall),  .B1(rst_n), .Y(read_hold_n));
+    sky130_fd_sc_hd__a21oi_2 read_gate  (.A1(read_rise),  .A2(read_fall),  .B1(read_hold_n),  .Y(read_phase));
+`else
+    assign write_phase  = (write_rise  ^ write_fall)  & rst_n & clk;
     assign read_phase   = (read_rise   ^ read_fall)   & rst_n;
+`endif
 
     assign we_en = write_phase;
     assign rd_en = read_phase;

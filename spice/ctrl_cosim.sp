@@ -7,7 +7,8 @@
 + a3 a2 a1 a0
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 + pre_b wl_en we_en rd_en
-+ tctrl=0.48n tlag=-0.05n tphase=0.57n
++ tgate_rise=0.54n tgate_fall=0.27n taddr=0.43n
++ twrite_rise=1.09n twrite_fall=0.27n tread_rise=0.81n tread_fall=0.86n
 
 * ------------------------------------------------------------------------------
 * Input bridges
@@ -45,15 +46,16 @@ actrl [clk_i rst_n_i ce_i we_i addr3_i addr2_i addr1_i addr0_i
 * ------------------------------------------------------------------------------
 
 * The routed controller's delays at ss_cold are modelled here rather than in
-* the RTL. They come from the access bench on the routed gate-level netlist
-* (0.55 ns from the clock pin to wl_en, the address 0.05 ns ahead of wl_en,
-* the phase outputs 0.57 ns after it). wl_en and pre_b come from the clock
-* through a delay chain and a latch gate, tctrl after the clock pin. The
-* address and data land tlag after wl_en, which is negative because the chain
-* holds wl_en back, and we_en and rd_en land tphase after it.
-* From clk to an output, both at vdd/2, the bridges and d_cosim add 70 ps to
-* tctrl. The input bridge samples only at accepted timepoints, so an output
-* can land up to one maximum step later still.
+* the RTL, from the access bench on the routed gate-level netlist. Each is
+* taken from the clock edge that launches it, less the 70 ps that the bridges
+* and d_cosim add. wl_en and pre_b rise tgate_rise after the rising edge,
+* behind the delay cells that hold them back to the address, and fall
+* tgate_fall after the falling edge. The address and data land taddr after
+* the rising edge. we_en rises twrite_rise after the rising edge and falls
+* twrite_fall after the falling edge, and rd_en likewise with tread_rise and
+* tread_fall. The input bridge samples only at
+* accepted timepoints, so an output can land up to one maximum step later
+* still.
 aa3 a3_q a3_o ctrl_addr_delay
 aa2 a2_q a2_o ctrl_addr_delay
 aa1 a1_q a1_o ctrl_addr_delay
@@ -78,12 +80,13 @@ ad0  d0_q  d0_o  ctrl_addr_delay
 
 apre_b pre_b_q pre_b_o ctrl_delay
 awl_en wl_en_q wl_en_o ctrl_delay
-awe_en we_en_q we_en_o ctrl_phase_delay
-ard_en rd_en_q rd_en_o ctrl_phase_delay
+awe_en we_en_q we_en_o ctrl_write_delay
+ard_en rd_en_q rd_en_o ctrl_read_delay
 
-.model ctrl_delay       d_buffer rise_delay={tctrl}        fall_delay={tctrl}
-.model ctrl_addr_delay  d_buffer rise_delay={tctrl+tlag}   fall_delay={tctrl+tlag}
-.model ctrl_phase_delay d_buffer rise_delay={tctrl+tphase} fall_delay={tctrl+tphase}
+.model ctrl_delay       d_buffer rise_delay={tgate_rise}  fall_delay={tgate_fall}
+.model ctrl_addr_delay  d_buffer rise_delay={taddr}       fall_delay={taddr}
+.model ctrl_write_delay d_buffer rise_delay={twrite_rise} fall_delay={twrite_fall}
+.model ctrl_read_delay  d_buffer rise_delay={tread_rise}  fall_delay={tread_fall}
 
 * ------------------------------------------------------------------------------
 * Output bridges

@@ -14,11 +14,14 @@ DECK = ROOT / "tests" / "cases" / "cosim_probe.sp"
 LIBRARY = ROOT / "build" / "rtl" / "sram_ctrl_cosim.so"
 SOURCES = [ROOT / "rtl" / "sram_ctrl.sv", ROOT / "rtl" / "sram_ctrl_cosim.sv"]
 
-TCTRL = 0.48e-9
-TLAG = -0.05e-9
-TPHASE = 0.57e-9
+# Bridge delays of spice/ctrl_cosim.sp, each from its launching clock edge
+GATE_RISE = 0.54e-9
+GATE_FALL = 0.27e-9
+ADDRESS = 0.43e-9
+WRITE_RISE, WRITE_FALL = 1.09e-9, 0.27e-9
+READ_RISE, READ_FALL = 0.81e-9, 0.86e-9
 
-# Input bridge, d_cosim and half of the 100 ps output edge add to tctrl.
+# Input bridge, d_cosim and half of the 100 ps output edge add to each delay.
 BRIDGES = 10e-12 + 10e-12 + 50e-12
 TOLERANCE = 30e-12
 
@@ -107,17 +110,17 @@ def expected(figures):
         if registers[name]:
             changes[name].append((assertion, 0))
 
-    delay = TCTRL + BRIDGES
-    lags = {"pre_b": 0.0, "wl_en": 0.0, "we_en": TPHASE, "rd_en": TPHASE}
-    result = {node: ([t + delay + lags[node] for t in up], [t + delay + lags[node] for t in down])
+    delays = {"pre_b": (GATE_RISE, GATE_FALL), "wl_en": (GATE_RISE, GATE_FALL),
+              "we_en": (WRITE_RISE, WRITE_FALL), "rd_en": (READ_RISE, READ_FALL)}
+    result = {node: ([t + BRIDGES + delays[node][0] for t in up], [t + BRIDGES + delays[node][1] for t in down])
               for node, (up, down) in phases.items()}
-    for name, width, lag in (("a", 4, TLAG), ("d", 16, TLAG)):
+    for name, width in (("a", 4), ("d", 16)):
         for bit in range(width):
             up, down, level = [], [], 0
             for time, value in changes[name]:
                 new = (value >> bit) & 1
                 if new != level:
-                    (up if new else down).append(time + delay + lag)
+                    (up if new else down).append(time + BRIDGES + ADDRESS)
                     level = new
             result[f"{name}{bit}"] = (up, down)
     return result
@@ -162,8 +165,8 @@ def test_access_pulses_fit_the_high_phase(figures):
     assert rises, "wl_en never rose"
     for up, down in zip(rises, falls):
         cycle = max(k for k, t in enumerate(clock_rises) if t < up)
-        assert clock_rises[cycle] + TCTRL < up < clock_falls[cycle] + TCTRL
-        assert down <= clock_falls[cycle] + TCTRL + BRIDGES + TOLERANCE
+        assert clock_rises[cycle] + GATE_RISE < up < clock_falls[cycle]
+        assert down <= clock_falls[cycle] + GATE_FALL + BRIDGES + TOLERANCE
 
 
 def test_address_against_wordline_enable(figures):
@@ -171,4 +174,4 @@ def test_address_against_wordline_enable(figures):
     wordline = edges(figures, "wl_en")[0]
     first_write = wordline[0]
     lag = min(t for t in address if t > first_write - 1e-9) - first_write
-    assert abs(lag - TLAG) <= TOLERANCE
+    assert abs(lag - (ADDRESS - GATE_RISE)) <= TOLERANCE
