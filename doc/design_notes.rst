@@ -372,9 +372,13 @@ with the model's block runs in the same bench.
    the macro, VBL sits 20 to 26 mV below half supply through back-to-back
    accesses (vbl_restore) and the high bitline stands 20 to 30 mV lower at
    sae than in the column run, whose reference serves one column. The model
-   therefore reads 9 to 12% short at ss_cold and fs_cold (limit 15%), and
-   within 1% at the warm corners. Replaying the macro's VBL would need the
-   macro's own access charge, which the model must not take from the macro.
+   therefore read 9.4 and 11.8% short at ss_cold and fs_cold in the whole
+   run of commit 3732811, and 11.6 and 16.0% short in that of commit
+   d8b31d9, whose restore phase starts earlier, against the 15% limit; it
+   reads within 2% at the warm corners. Replaying the macro's VBL must not
+   take the macro's own access charge. A vbl_ref block run under the
+   column's measured charge per access would give it, and is not built
+   (doc/attempts/model_agreement_1.rst to model_agreement_3.rst).
 4. Eight columns in one deck, each with its own mismatch draw, took 66 s for
    their offset search against 34 s for eight decks of one column, because
    the step control follows the union of their edges. Each offset sample of
@@ -405,3 +409,10 @@ with the model's block runs in the same bench.
    there with an error. A row that never opens is now measured as no
    integration time, so the model gives no bitline signal and the
    read_signal row fails, instead of the bench failing to run.
+7. With the restore phase starting earlier (item 5), the whole run of commit
+   d8b31d9 read VBL at the end of the restore phases up to 23.3 mV from
+   half supply at tt and 25.4 mV at ss_cold, against 5.8 and 22.8 mV in the
+   whole run of commit 4865932 (limit 30 mV), while the pair residue fell
+   from 7.09 to 2.11 mV at ss_cold. The earlier precharge leaves the pairs
+   closer together but moves more charge onto VBL, and the read scheme's
+   buckets were sized for the later start. This margin was not restored.

@@ -244,12 +244,15 @@ run that covers it.
 3 Simulation time
 =================
 
-The CPU time and peak memory of each bench were taken from one whole run of
-`.ci/run` on a clean clone of commit 4865932, in which `signoff run -j 6`
+The CPU time and peak memory of each bench were taken from the whole run of
+`.ci/run` on a clean clone of commit d8b31d9, in which `signoff run -j 6`
 shared eight cores, with every macro-level bench on the extracted column.
-Every deck now ends with `rusage all`, so the time is ngspice's own elapsed
-time of each run and the memory its "Maximum ngspice program size". The
-following table lists the benches.
+Every ngspice deck of a bench ends with `rusage all`, so the time is
+ngspice's own elapsed time of each run and the memory its "Maximum ngspice
+program size". The access and read_margin benches are commands whose block
+runs do not all print it, so their time is the wall time of each command
+from its first to its last file, on the loaded machine. The following table
+lists the benches.
 
 .. list-table::
    :header-rows: 1
@@ -262,74 +265,83 @@ following table lists the benches.
      - Budget
    * - macro
      - 6
-     - 1022 s (tt)
-     - 97.6 min
-     - 3160 MB
-     - 15 CPU min a run, missed by up to 2.0 min
+     - 1347.4 s (tt)
+     - 129.0 min
+     - 3161 MB
+     - 15 CPU min a run, missed by up to 7.5 min
    * - access
      - 5
-     - 277 s (ss_cold)
-     - 22.9 min
-     - 3251 MB
-     - 5 CPU min a read, met (three reads, at most 93 s each)
+     - 569 s (ss_cold)
+     - 46.0 min
+     - 3403 MB
+     - block runs at most 132 s of wall time a corner
+   * - read_margin
+     - 1
+     - 135 s (ss_cold)
+     - 2.3 min
+     - 1135 MB
+     - block runs at most 135 s of wall time a corner
    * - read_current
      - 1
-     - 329 s
-     - 5.5 min
-     - 3251 MB
-     -
+     - 465.4 s (tt)
+     - 7.8 min
+     - 3398 MB
+     - 
    * - standby
      - 1
-     - 92 s
-     - 1.5 min
+     - 155.0 s (ff_hot)
+     - 2.6 min
      - 3154 MB
-     -
+     - 
    * - snm
      - 500
-     - 0.9 s
-     - 4.5 min
+     - 1.0 s (tt)
+     - 6.1 min
      - 32 MB
      - 2 s a sample, met
    * - sa_offset
      - 200
-     - 7.1 s
-     - 14.1 min
+     - 8.4 s (ff_hot)
+     - 18.1 min
      - 170 MB
-     - 4 s a sample, missed by up to 3.1 s (4.2 s on average)
+     - 4 s a sample, missed (5.4 s on average)
    * - sense_cycle
      - 5
-     - 21.5 s
-     - 1.5 min
+     - 25.5 s (sf_hot)
+     - 1.8 min
      - 173 MB
-     -
+     - 
    * - sense_cycle (column.toml)
      - 3
-     - 16.5 s
-     - 0.8 min
+     - 25.3 s
+     - 1.2 min
      - 173 MB
-     -
-   * - ctrl_sim
-     - 1
-     - about 1 s
-     - under 0.1 min
+     - 
+   * - ctrl_sim, ctrl_flow
+     - 2
+     - a few s
+     - under 0.2 min
      - not recorded
-     -
+     - OpenSTA and Icarus
 
-The planted standby fault reran the standby bench once (119 s, 3154 MB),
-the planted logic fault reran the controller bench, and the planted layout
-fault reran LVS of the column. The whole run took 31 min 52 s of wall time
-and 151.1 CPU minutes of user time by the shell's `time`, against 180 CPU
-minutes (R8). The first whole run on the extracted column, on commit
-60ce50f, took 182.6 CPU minutes, over the budget, so the access bench reads
-each output flip once instead of twice (three reads instead of four), which
-moved no access figure. A whole run on commit 7ba2fdc, with the access bench
-still at a 20 ps step, took 186.5 CPU minutes. The equalizer and bucket
-change of section 5 (D7) did not add Newton iterations to the macro bench
-(55,872 at ss_cold, against 56,568 for the column before that change in a
-single-bench run), but the macro runs took 105.4 CPU minutes against 93.8 in
-the whole run before, and the access bench's step went to 40 ps (section
-4). The largest run held 3.25 GB, so the
-Makefile's 3.5 GB for each parallel run (R15) still holds.
+The planted faults reran the standby bench, the read_margin bench at
+ss_cold, the controller bench and LVS of the column (4.0 min of
+ngspice time in the runs that print it). The whole run took 46 min 34 s of wall
+time and 221.6 CPU minutes of user time by /usr/bin/time, against 180 CPU
+minutes (R8), which it misses. The macro bench, whose deck changed only in
+the controller's bridge delays, took 148.0 min in the first whole run of
+this session (commit 3732811) against 97.6 min in the whole run of commit
+4865932, and the access deck with the synthesised controller took 377 s at
+ss_cold alone here against 277 s in that whole run, so this machine runs
+these decks about 1.4 to 1.5 times slower than the one on which the budget
+was met. The model's block runs add 2 to 2.5 min of wall time to each
+corner of the access bench, the read_margin bench about 2 min, and the
+first routed controller (1,212 transistors against 1,002) about 7% to
+each timing run. On a machine of two cores this run would take close to
+two hours of wall time. The macro bench is more than half of the CPU
+time, and its 150 ps step is the open step_check item. The largest run
+held 3403 MB, so the Makefile's 3.5 GB for each parallel run (R15) still
+holds.
 
 4 Crossings, step checks and runs not made
 ==========================================

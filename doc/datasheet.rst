@@ -1,0 +1,353 @@
+.. ============================================================================
+.. datasheet.rst  microcache-halfbitline macro datasheet
+.. ============================================================================
+
+=========================================
+microcache-halfbitline 16 x 16 SRAM macro
+=========================================
+
+1 Description
+=============
+
+microcache-halfbitline is a single-port static RAM of 16 words of 16 bits on
+SKY130, for the level-one cache of a low-power processor. It runs from one
+clock at 50 MHz over 1.5 to 1.95 V and -40 to 125 C. Each bit is a 6T cell
+whose bitlines idle at half the supply (VBL) instead of the full rail, which
+lowers the bump that a read puts on the cell's low node. A DRAM-style
+reference holds VBL, a StrongARM latch with an nfet_01v8_lvt input pair
+senses at the 0.75 V common mode, and a SystemVerilog controller sequences
+the core on the two clock phases: the high phase is the access and the low
+phase restores the bitlines.
+
+The macro contains the blocks shown in the following figure. There is one
+column per bit and no column multiplexer.
+
+::
+
+   clk rst_n ce we addr[3:0] din[15:0]
+        |
+   +------------------------------+
+   | sram_ctrl  (SystemVerilog)   |  a[3:0]  d[15:0]  pre_b  wl_en  we_en  rd_en
+   +------------------------------+
+        |                    |
+   +-------------+  wl[15:0] |   +--------------------------------------+
+   | row_decoder |-------------->| column  x16                          |
+   +-------------+               |   bl_precharge  equalize to VBL      |
+        ^ wle                    |   sram_cell     x16                  |
+   +-------------+   sae         |   col_write     write, read, restore |
+   | wl_timing   |-------------->|   sense_amp     StrongARM, output    |--> dout[15:0]
+   +-------------+               +--------------------------------------+
+                                             ^ VBL
+                                 +------------------------+
+                                 | vbl_ref                |
+                                 +------------------------+
+
+Every figure in this datasheet names the run that made it and whether it
+comes from the extracted column, the schematic or the model. Section 10
+lists those runs.
+
+2 Pins
+======
+
+The pins are listed in the following table. In SPICE each bus is spelled
+bit by bit, most significant bit first.
+
+======== ========= ==============================================================
+Pin      Direction Description
+======== ========= ==============================================================
+clk      in        clock, 50 MHz, whose high phase is the access
+rst_n    in        asynchronous reset, active low
+ce       in        access enable, taken while clk is low and held at the rising edge
+we       in        write when high, read when low, sampled at the rising edge
+addr     in        word address, 4 bits, sampled at the rising edge
+din      in        write data, 16 bits, sampled at the rising edge
+dout     out       read data, 16 bits, held until the next read
+vdda     supply    array, precharge and bitline reference
+vddp     supply    decoder, timing, sense amplifiers and write drivers
+vss      supply    ground
+======== ========= ==============================================================
+
+The controller has a supply of its own in the timing benches (vddc) so that
+the macro's current is measured without it. It runs from vddp in use.
+
+3 Operating conditions
+======================
+
+The macro is specified over the conditions in the following table. Both
+supplies are at the same voltage.
+
+=========================== ============ ============
+Condition                   Minimum      Maximum
+=========================== ============ ============
+Supply vdda and vddp        1.5 V        1.95 V
+Junction temperature        -40 C        125 C
+Clock frequency             ..           50 MHz
+Clock high and low phase    10 ns each   ..
+=========================== ============ ============
+
+The corners of sign-off are listed in the following table. Passives follow
+the transistors at the slow and fast corners. The kit's sf section is fast
+NMOS with slow PMOS.
+
+========= ======= ====== ====== ============ ==========================================
+Corner    Process VDD    Temp   Passives     Purpose
+========= ======= ====== ====== ============ ==========================================
+tt        tt      1.8 V  27 C   typical      nominal, supply current
+ss_cold   ss      1.5 V  -40 C  high         headroom, access time, sense common mode
+ff_hot    ff      1.95 V 125 C  low          standby leakage, races
+sf_hot    sf      1.5 V  125 C  typical      read stability
+fs_cold   fs      1.5 V  -40 C  typical      write margin
+========= ======= ====== ====== ============ ==========================================
+
+4 Timing
+========
+
+4.1 Read access
+---------------
+
+Read access time is taken from the clock pin at half supply to the last bit
+of dout at half supply, over reads that flip every output bit, at 1.5 V.
+Each dout is loaded by one kit inverter (sky130_fd_sc_hd__inv_1). The access
+time at each corner is given in the following table, from the transistors
+(extracted column, routed controller as kit transistor cells) and from the
+model of section 8 at the same corner.
+
+========= =============== =========== =====================
+Corner    Transistors     Model       Model against them
+========= =============== =========== =====================
+tt        2.91 ns         2.86 ns     -1.9 %
+ss_cold   4.76 ns         4.21 ns     -11.6 %
+ff_hot    2.17 ns         2.19 ns     +0.8 %
+sf_hot    2.48 ns         2.49 ns     +0.3 %
+fs_cold   4.12 ns         3.46 ns     -16.0 %
+========= =============== =========== =====================
+
+The limit is 5 ns at every corner, and the model must agree within 15%.
+
+4.2 Controller inputs
+---------------------
+
+The inputs are registered on the rising edge of clk, except ce, which passes
+a latch that is transparent while clk is low. Their setup and hold times at
+the pins, from OpenSTA on the routed controller with a 5% derate, are given
+in the following table (record runs/ctrl_inputs.txt). A negative hold time
+means that the input may change before the edge.
+
+========== ==================== ==================== =================
+Input      Setup, slow Liberty  Setup, fast Liberty  Hold, either
+========== ==================== ==================== =================
+we         1.63 ns              0.28 ns              -0.11 ns
+addr       1.65 ns              0.22 ns              -0.10 ns
+din        1.79 ns              0.22 ns              -0.10 ns
+========== ==================== ==================== =================
+
+The slow Liberty is ss at -40 C and 1.44 V, below the macro's supply range,
+and the fast one ff at -40 C and 1.95 V. ce must be valid 1.55 ns before the
+falling edge at the slow Liberty, which is how the flow times the latch
+without borrowing time from the low phase, and may change 0.28 ns before the
+next rising edge at the earliest. rst_n is released between the rising and
+the falling edge.
+
+4.3 Timing diagram
+------------------
+
+A read of word A followed by a write of D to word B is drawn below. The
+inputs change in the restore phase, at least the setup time before the
+rising edge that samples them. dout changes in the access phase of a read
+and holds through writes and idle cycles.
+
+::
+
+                   read A                       write D to B
+               |<---- access ---->|<- restore ->|<---- access ---->|
+   clk      ___/~~~~~~~~~~~~~~~~~~\_____________/~~~~~~~~~~~~~~~~~~\___
+   ce       =X===== 1 ========================X===== 1 ================
+   we       =X===== 0 ========================X===== 1 ================
+   addr     =X===== A ========================X===== B ================
+   din      =X===== any ======================X===== D ================
+   dout     ========== previous ==X===== word A ========================
+               |<----- tacc ----->|
+
+5 Supply current
+================
+
+The supply current is given in the following table. Read current is the
+average over back-to-back reads of opposite words at 50 MHz, at tt (1.8 V,
+27 C), without the controller. Standby current is that of cells and
+bitlines (vdda) with the macro idle and ce low, at ff_hot (1.95 V, 125 C).
+Both come from the transistors on the extracted column.
+
+===================== =============== =============== ===============
+Current               Limit           Figure          Status
+===================== =============== =============== ===============
+Read, vdda and vddp   at most 350 uA  428.8 uA        missed, open
+Standby, vdda         at most 50 uA   41.7 uA         met
+===================== =============== =============== ===============
+
+Of the 428.8 uA of read current, 68.2 uA was drawn from vdda and 360.6 uA from
+vddp, with the controller on a supply of its own. The read current misses
+its limit and stays open in signoff/pending. Three recorded attempts at the
+present read scheme (doc/attempts/read_current_1.rst to read_current_3.rst)
+did not reach it, and the third splits the current by consumer.
+
+6 Cell margins
+==============
+
+The cell's margins over 100 fixed-seed mismatch samples at 1.5 V, from the
+schematic cell, are given in the following table. Read SNM is the side of
+the largest square in the butterfly with the wordline on and the bitlines at
+VDD/2; the write trip is the bitline voltage at which a write flips the cell.
+
+========= ================== ================== =================
+Corner    Read SNM, lowest   Write trip, lowest snm_gain, lowest
+========= ================== ================== =================
+tt        253.4 mV           412.4 mV           0.965
+ss_cold   227.0 mV           450.7 mV           0.847
+ff_hot    248.6 mV           340.0 mV           0.981
+sf_hot    199.0 mV           447.8 mV           0.890
+fs_cold   283.2 mV           367.1 mV           1.010
+========= ================== ================== =================
+
+The limits are 50 mV of read SNM and 150 mV of write trip. snm_gain, the
+ratio of the read SNM at VDD/2 to that of the same cell with full-rail
+bitlines, is a stretch goal of 1.3 that the cell does not reach (three
+sizings are recorded under doc/attempts/snm_gain_1.rst to snm_gain_3.rst).
+The butterflies at ss_cold without mismatch are drawn in the following
+figure, from a nominal run of the snm bench.
+
+.. image:: butterfly.png
+
+7 Sense amplifier offset
+========================
+
+The StrongARM's input offset, referred to the bitlines, was searched by
+bisection on 40 fixed-seed mismatch samples of the extracted column at each
+corner. Its sigma is given in the following table against a limit of 12 mV.
+
+========= ===============
+Corner    Offset sigma
+========= ===============
+tt        5.5 mV
+ss_cold   8.8 mV
+ff_hot    5.9 mV
+sf_hot    5.5 mV
+fs_cold   10.2 mV
+========= ===============
+
+8 Access model and read failure rate
+====================================
+
+model/access.py computes the access time and the read failure rate from
+parameters that the access bench measures in block runs at the same corner,
+none of them taken from the macro's own access run:
+
+- the controller and row path (gate-level controller and the core's
+  periphery, each column stood in for by its port loads): clock to wl_en,
+  wl_en to the wordline and wl_en to sae, with the shape of the sae edge
+- the cell read current with the bitlines at VBL and 0.3 V below it (the
+  extracted column)
+- the bitline capacitance from a known charge taken from bl (the extracted
+  column)
+- the sense delay and the output delay against the bitline signal at sae
+  (the extracted column, with sae and the row cut as the path run has them)
+- the offset sigma over 8 fixed-seed samples and the cell current spread
+  over 32 cells of two columns
+
+The access time is the controller and sae delays plus the sense delay at
+the modelled bitline signal plus the output delay. The bitline signal is the
+cell current integrated on the bitline capacitance from the wordline to sae.
+A read fails when the signal, spread by the cell current, loses to the
+offset. With normal tails and independent cells the failure rate per read
+is Q(dV / sqrt((sigma_I dV)^2 + sigma_os^2)), and the macro's yield is that
+of 256 independent cells. Both are assumptions. Mismatch is not known to
+stay normal that far into its tails, and the 16 cells of a column share
+their sense amplifier's offset.
+
+At the cold corners the model reads 11.6% (ss_cold) and 16.0% (fs_cold)
+short, because the StrongARM's decision depends on the common mode at sae,
+and in the macro VBL and the bitlines sit 20 to 30 mV lower than in the
+column's own run. At fs_cold this misses the 15% agreement, which stays
+open in signoff/pending. The model's
+figures over the supply and temperature grid at tt are drawn in the
+following figure (records runs/grid.txt and runs/yield.txt, from
+``make grid`` and ``make yield``).
+
+.. image:: model_grid.png
+
+The model's access time over the grid at tt, from ``make grid`` on commit
+e10a436 (record runs/grid.txt), is given in the following table. At 1.5 V
+the read is slowest when cold, because the lvt input pair and the periphery
+lose more overdrive at -40 C than the cell gains in current. From 1.8 V up
+the access time barely moves with temperature.
+
+========== ========== ========== ========== ==========
+VDD        -40 C      27 C       85 C       125 C
+========== ========== ========== ========== ==========
+1.50 V     3.16 ns    2.82 ns    2.62 ns    2.53 ns
+1.65 V     2.28 ns    2.17 ns    2.12 ns    2.09 ns
+1.80 V     1.83 ns    1.81 ns    1.80 ns    1.81 ns
+1.95 V     1.55 ns    1.56 ns    1.59 ns    1.61 ns
+========== ========== ========== ========== ==========
+
+The bitline signal at sae for a cell 4 sigma weak in read current, from
+``make yield`` on commit e10a436 (record runs/yield.txt, 40 offset samples
+and 96 cell-current samples at each point), is given in the following
+table. The offset sigma over those samples was 5.3 to 6.1 mV at every point.
+
+========== ========== ========== ========== ==========
+VDD        -40 C      27 C       85 C       125 C
+========== ========== ========== ========== ==========
+1.50 V     272 mV     217 mV     182 mV     165 mV
+1.65 V     293 mV     235 mV     205 mV     186 mV
+1.80 V     320 mV     259 mV     222 mV     206 mV
+1.95 V     342 mV     277 mV     246 mV     229 mV
+========== ========== ========== ========== ==========
+
+The modelled failure rate per read is below 4e-92 at every grid point (the
+highest at 1.5 V and -40 C), and the macro's yield rounds to 1. Rates this
+small say only that the signal stands more than 20 sigma clear of the
+offset. They lie far outside the range where normal tails can be trusted,
+and they are not a measured failure rate.
+
+9 Layout and area
+=================
+
+One column is drawn in Magic: 4.80 um wide and 111.07 um tall (533.1 um2),
+from the bottom sense_amp, col_write, bl_precharge and sixteen cells of
+1.67 um. Sixteen columns side by side take 76.8 um by 111.07 um (8530 um2).
+The row decoder, wl_timing and vbl_ref are not drawn. The routed controller
+takes 1120 um2 of cells in an 80 um by 80 um block. Every macro-level figure
+of this datasheet simulates the extracted column, with capacitance only.
+
+.. image:: column_layout.png
+
+One read at tt and 1.5 V on the transistors is drawn in the following
+figure, from the access bench of the whole run in section 10.
+
+.. image:: read_waveforms.png
+
+10 Runs
+=======
+
+The figures of this datasheet come from the runs listed in the following
+table.
+
+================================================== =========================================
+Run                                                Sections
+================================================== =========================================
+Whole run of ``.ci/run`` on a clean clone of       4.1, 5, 6, 7, the read waveforms of 9
+commit d8b31d9 (extracted column, schematic cell,
+model at the same corners)
+OpenSTA on the routed controller of commit d8b31d9,   4.2
+record runs/ctrl_inputs.txt
+``make grid`` and ``make yield`` on commit         8
+e10a436, records runs/grid.txt and runs/yield.txt
+Nominal snm run at ss_cold, ``make plots``         6 (butterflies)
+Magic layout of the column, ``make plots``         9
+================================================== =========================================
+
+The grid and the yield were run before the controller change of commit
+d8b31d9 (clock gates that delay only their rising edge, we_en ended at the
+falling clock edge), which moved the clock pin to wl_en from 0.55 to
+0.61 ns at ss_cold and left the rest of the read path as it was. They were
+not run again.

@@ -8,16 +8,19 @@ holds the VBL rail, a StrongARM latch with an nfet_01v8_lvt input pair senses
 at the 0.75 V common mode, and a SystemVerilog controller sequences the core
 on the two phases of a 50 MHz clock.
 
-The leaf cells are xschem schematics and the upper levels are SPICE. One bit
-column (16 cells, precharge and equalizer, write and read switches, restore
-drivers and the sense amplifier) is drawn in Magic by Tcl scripts under
-layout/, and every macro-level bench simulates its extracted netlist. The
-controller is synthesised onto sky130_fd_sc_hd by Yosys, and the timing
-benches (access, read_current) simulate that gate-level netlist as the kit's
-transistor-level cells, so the read path is transistors from the clock pin to
-dout. The function benches co-simulate the controller's RTL in ngspice through
-d_cosim and Verilator, with bridge delays taken from the gate-level run at
-ss_cold.
+The leaf cells are drawn xschem schematics and the upper levels are SPICE.
+One bit column (16 cells, precharge and equalizer, write and read switches,
+restore drivers and the sense amplifier) is drawn in Magic by Tcl scripts
+under layout/, and every macro-level bench simulates its extracted netlist.
+The controller goes through the kit's stock OpenROAD flow onto
+sky130_fd_sc_hd, and the timing benches (access, read_current) simulate the
+routed netlist as the kit's transistor-level cells, so the read path is
+transistors from the clock pin to dout. The function benches co-simulate the
+controller's RTL in ngspice through d_cosim and Verilator, with bridge delays
+taken from the routed controller's access run at ss_cold. A Python model of
+access time and read failure rate takes its parameters from block runs at
+each corner and is checked against the transistors. The datasheet is
+doc/datasheet.rst.
 
 ## 1 Block diagram
 
@@ -47,48 +50,71 @@ The macro contains the blocks shown in the following figure.
 ## 2 Results
 
 The figures below come from the whole run of `.ci/run` on a clean clone of
-commit 4865932 on 2026-12-26 (`signoff run` on signoff/column.toml and
+commit d8b31d9 on 2026-12-26 (`signoff run` on signoff/column.toml and
 signoff/microcache.toml, fixed seeds). Every macro-level bench simulates the
 extracted column, with the rest of the macro (decoder, wl_timing, vbl_ref,
-kit buffers and the gate-level controller) from schematic and kit SPICE
-netlists; signoff's table calls such a run "on the schematic" because not
-every block is extracted. The snm bench runs the schematic cell, as its rows
-ask. No figure comes from the model. Each row is the worst over the corners
-that it names, and rows marked open are listed with their reasons in
-signoff/pending.
+kit buffers and the routed controller as kit transistor cells) from
+schematic and kit SPICE netlists; signoff's table calls such a run "on the
+schematic" because not every block is extracted. The snm bench runs the
+schematic cell, as its rows ask. Figures marked model come from
+model/access.py on block runs at the same corner. Each row is the worst over
+the corners that it names, and rows marked open are listed with their
+reasons in signoff/pending.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
 | function_tt, bit errors | 0 | 0 | tt | extracted column | met |
 | function, bit errors | 0 | 0 | every corner | extracted column | met |
 | function_1v4, bit errors (stretch) | 0 | 0 | tt, 1.4 V | extracted column | met |
-| access_time | at most 5 ns | 4.42 ns | ss_cold, 1.5 V | extracted column | met |
-| model_agreement | at most 15 % | none | | model not built | open |
-| read_snm, lowest of 100 | at least 50 mV | 167.6 mV | sf_hot, 1.5 V | schematic cell | met |
-| write_trip, lowest of 100 | at least 150 mV | 330.0 mV | ff_hot, 1.5 V | schematic cell | met |
-| snm_gain, lowest of 100 (stretch) | at least 1.3 | 0.867 | ss_cold, 1.5 V | schematic cell | missed |
+| access_time | at most 5 ns | 4.76 ns | ss_cold, 1.5 V | extracted column | met |
+| model_agreement | at most 15 % | 16.0 % | fs_cold, 1.5 V | model against extracted column | open |
+| read_snm, lowest of 100 | at least 50 mV | 199.0 mV | sf_hot, 1.5 V | schematic cell | met |
+| write_trip, lowest of 100 | at least 150 mV | 340.0 mV | ff_hot, 1.5 V | schematic cell | met |
+| snm_gain, lowest of 100 (stretch) | at least 1.3 | 0.847 | ss_cold, 1.5 V | schematic cell | missed |
 | sa_offset, sigma of 40 | at most 12 mV | 10.2 mV | fs_cold | extracted column | met |
-| standby_current | at most 50 uA | 40.4 uA | ff_hot | extracted column | met |
-| read_current | at most 350 uA | 428.7 uA | tt | extracted column | open |
+| standby_current | at most 50 uA | 41.7 uA | ff_hot | extracted column | met |
+| read_current | at most 350 uA | 428.8 uA | tt | extracted column | open |
 | ctrl_bench, failures | 0 | 0 | RTL | Icarus | met |
 | ctrl_reset, unknown outputs | 0 | 0 | RTL | Icarus | met |
-| ctrl_setup_slow, ctrl_hold_slow, ctrl_setup_fast, ctrl_hold_fast, ctrl_route | slack at least 0, no violation | none | | flow not built | open |
+| ctrl_setup_slow, ctrl_hold_slow | slack at least 0 | 0.260 ns, 0.547 ns | ss_n40C_1v44, 5% derate | routed controller, OpenSTA | met |
+| ctrl_setup_fast, ctrl_hold_fast | slack at least 0 | 0.272 ns, 0.139 ns | ff_n40C_1v95, 5% derate | routed controller, OpenSTA | met |
+| ctrl_route | no violation | 0 |  | routed controller | met |
 | vbl_idle (own row) | at most 30 mV | 4.7 mV | sf_hot | extracted column | met |
-| vbl_restore (own row) | at most 30 mV | 22.8 mV | ss_cold | extracted column | met |
-| pair_residue (own row) | at most 10 mV | 7.09 mV | ss_cold | extracted column | met |
+| vbl_restore (own row) | at most 30 mV | 25.4 mV | ss_cold | extracted column | met |
+| pair_residue (own row) | at most 10 mV | 2.11 mV | ss_cold | extracted column | met |
 | sae_pulses (own row) | at most 1 | 1 | every corner | extracted column | met |
 | restore_hold (own row) | at most 10 mV | 2.33 mV | ss_cold | extracted column | met |
-| sense_resolution (own row, stretch) | at most 1.0 ns | 1.07 ns | fs_cold, 1.5 V | extracted column | missed |
-| column_reads (column.toml) | 0 | 0 | tt, ss_cold, ff_hot | extracted column | met |
+| read_signal (own row) | at least 100 mV | 260 mV | ss_cold | model | met |
+| sense_resolution (own row, stretch) | at most 1.0 ns | 1.09 ns | fs_cold, 1.5 V | extracted column | missed |
 
-Read access time was 2.65 ns at tt, 1.95 ns at ff_hot, 2.22 ns at sf_hot and
-3.78 ns at fs_cold, all at 1.5 V. Of the 428.7 uA of read current, 67.7 uA
-was drawn from vdda and 361.1 uA from vddp. The row stays open after three
-recorded attempts (doc/attempts/read_current_1.rst to read_current_3.rst),
-the last of which splits the current by consumer. The sense-amplifier
-offset sigma was 10.2 mV at fs_cold and 8.8 mV at ss_cold, and at most
-5.9 mV at the other corners. The column's configuration ended SIGNOFF PASS
-and the macro's SIGNOFF OPEN, with every failing item on signoff/pending.
+The access time and the model's figure at each corner (1.5 V) are given in
+the following table.
+
+| Corner | Transistors | Model | Difference | Bitline signal at sae (model) |
+|---|---|---|---|---|
+| tt | 2.91 ns | 2.86 ns | 1.9 % | 261 mV |
+| ss_cold | 4.76 ns | 4.21 ns | 11.6 % | 334 mV |
+| ff_hot | 2.17 ns | 2.19 ns | 0.8 % | 208 mV |
+| sf_hot | 2.48 ns | 2.49 ns | 0.3 % | 223 mV |
+| fs_cold | 4.12 ns | 3.46 ns | 16.0 % | 276 mV |
+
+The model reads within 1.9% of the transistors at the warm corners and 11.6 to
+16.0% short at ss_cold and fs_cold, where the StrongARM's decision depends on
+the common mode at sae, which the macro holds 20 to 30 mV lower than the
+column's own block run (doc/design_notes.rst, section 10). Of the 428.8 uA of
+read current, 68.2 uA was drawn from vdda and 360.6 uA from vddp. The row
+stays open for a change of the read scheme, after three recorded attempts at
+the present one (doc/attempts/read_current_1.rst to read_current_3.rst). The
+sense-amplifier offset sigma was 10.2 mV at fs_cold and 8.8 mV at ss_cold, and
+at most 5.9 mV at the other corners. VBL ended the restore phases at most 25.4
+mV from half supply (ss_cold), and the pairs within 2.11 mV. The column's
+configuration ended SIGNOFF PASS. The macro's ended SIGNOFF FAIL, because
+model_agreement missed the 15% at fs_cold and was not yet on
+signoff/pending. That row has since been listed there with three recorded
+attempts (doc/attempts/model_agreement_1.rst to model_agreement_3.rst), a
+change of signoff/pending alone, and no whole run was made after it. The
+datasheet (doc/datasheet.rst) gives the model over the supply and
+temperature grid.
 
 ## 3 Layout
 
@@ -173,17 +199,19 @@ prints signoff/pending.
     make bench BENCH=macro CORNER=tt
     make check
 
-A whole `make check` took 35 minutes on eight cores and 169 CPU
+A whole `make check` took 47 minutes on eight cores and 222 CPU
 minutes in all.
 
 ## 6 Tools
 
 The project needs these tools on PATH: `signoff` (the sign-off), ngspice 45
-with KLU and d_cosim, xschem, Yosys, Verilator, Magic, Python 3 with numpy, scipy and
-pytest, and the SKY130 PDK under `$PDK_ROOT`. `make` checks the tools and
-installs the Python packages where they are missing. `signoff run` prints its verdict on its
-last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item is on signoff/pending.
+with KLU and d_cosim, xschem, Yosys, OpenROAD with the stock flow (ORFS)
+under `$FLOW_HOME`, Verilator, Icarus, Magic, netgen, Python 3 with numpy,
+scipy, matplotlib and pytest, and the SKY130 PDK under `$PDK_ROOT`. `make`
+checks the tools and installs the Python packages where they are missing.
+`signoff run` prints its verdict on its last line, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failing item is on
+signoff/pending.
 
 ## 7 Source tree
 
@@ -191,12 +219,15 @@ The folders follow the views of the macro.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics, typed out by schgen.py from the device tables in desc/ |
+| xschem/ | leaf schematics, drawn, with the size and reason of each device beside it |
 | layout/ | Magic Tcl scripts of the column's blocks and of the column, with the drawing helpers that bl_precharge and sense_amp share (block_draw.tcl) |
 | spice/ | upper levels, typed out by gen_netlists.py, the controller bridges and the gate-level top |
 | rtl/ | sram_ctrl, its co-simulation wrapper, the Yosys script and the gate-level netlist writer |
-| benches/ | ngspice decks, macro-level ones typed out by gen_benches.py |
-| model/ | SNM extractor, waveform measurements and the cycle schedules |
-| signoff/ | configuration, locked limits and the list of open items |
-| tests/ | pytest tests and their cases |
-| doc/ | design review, design notes and attempt records |
+| flow/ | the controller's stock OpenROAD flow: configuration, constraints, run script and slack bench |
+| benches/ | ngspice decks, macro-level ones typed out by gen_benches.py, and the access bench with the model's block runs |
+| model/ | the access and read-failure model |
+| measure/ | SNM extractor, waveform measurements, block-run figures and the cycle schedules |
+| signoff/ | configurations, locked limits, the list of open items, and the crossings and grid configurations |
+| tests/ | pytest tests, their cases and the planted faults |
+| doc/ | datasheet, design review, design notes, attempt records, plots and their scripts |
+| runs/ | records of the longer make targets and of one-off runs |
