@@ -25,7 +25,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import blocks, macro_check, pattern  # noqa: E402
-from measure.waveform import WaveformError, read_table  # noqa: E402
+from measure.waveform import WaveformError, crossing, read_table  # noqa: E402
 from model import access  # noqa: E402
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -46,6 +46,10 @@ PROBE_CHARGE_FC = 10.0   # taken from bl in the capacitance cycle
 PROBE_NS = 1.0
 SOURCE_EDGE = ((-EDGE_NS / 2, 0.0), (EDGE_NS / 2, 1.0))
 CELL_DROP_V = 0.3        # second bitline level of the cell current, below VBL
+COLUMNS = 16             # columns of the macro, all sharing one vbl_ref
+REPLAY_OHM = 10          # source of a line replayed from the path run, which already carries its load
+# Column port: the path run's trace of the line that drives it
+REPLAYED = {"pre": "v(pre_line)", "pre_b": "v(pre_b_line)", "sae": "v(sae)", "rs": "v(rs)", "rs_b": "v(rs_b)"}
 
 
 class BenchError(Exception):
@@ -158,23 +162,48 @@ def pulses(windows, low="0", high="{vdd}"):
 # Column: sense delay, bitline capacitance and port loads
 # ------------------------------------------------------------------------------
 
-def column_schedule(windows, probe):
-    """Reads of rows 0 and 1 in turn, one window each, then a cycle for the bitline capacitance if asked."""
-    reads = []
+def column_schedule(windows, probe, sae_ns=None, lead_ns=None):
+    """Reads of rows 0 and 1 in turn, one window each, then a cycle for the bitline capacitance if asked.
+
+    The row opens ROW_ON_NS into the cycle and sae follows it by the window, or, where sae_ns is given,
+    sae fires sae_ns into the cycle and the row opens the window before it. Where lead_ns is given, each
+    read follows a read of the other row with that window, so that the sense amplifier enters every
+    measured read from the state a read of the opposite data at the path's own window leaves.
+    """
+    plan = []
     for index, window in enumerate(windows):
+        if lead_ns is not None:
+            plan.append(((index + 1) % 2, lead_ns, False))
+        plan.append((index % 2, window, True))
+    reads = []
+    for index, (row, window, measured) in enumerate(plan):
         start = FIRST_NS + index * CYCLE_NS
-        row_on = start + ROW_ON_NS
-        reads.append({"start": start, "row": index % 2, "row_on": row_on, "sae": row_on + window, "q": index % 2})
-    return reads, (FIRST_NS + len(windows) * CYCLE_NS if probe else None)
+        fire = start + sae_ns if sae_ns is not None else start + ROW_ON_NS + window
+        reads.append({"start": start, "row": row, "row_on": fire - window, "sae": fire, "q": row,
+                      "measured": measured})
+    return reads, (FIRST_NS + len(plan) * CYCLE_NS if probe else None)
 
 
-def column_deck(runner, name, windows, sae_shape, cut_ns, probe):
+def replay(points, starts, stop):
+    """A line that follows one cycle's (ns, volts) points from each start, and holds its first level before."""
+    first = points[0][1]
+    levels = [(0.0, f"{first:.5f}")]
+    for start in starts:
+        levels += [(start + at, f"{level:.5f}") for at, level in points if start + at < stop]
+    return pwl(levels)
+
+
+def column_deck(runner, name, windows, sae_shape, cut_ns, probe, cycle=None):
     """One column read through real source impedances, VBL from the reference.
 
     sae rises along sae_shape, (ns from its half-supply time, share of the supply) pairs, and the row falls
-    cut_ns after it.
+    cut_ns after it. Where cycle is given, it maps each of the ports pre, pre_b, sae, rs and rs_b to one
+    clock cycle of its line in the path run, as (ns, volts) points, "sae_ns" to sae's half-supply time
+    in it and "lead_ns" to the path's window from the row to sae; those lines then follow the
+    controller's cycle, each read follows a read of the opposite data at the path's window, and the
+    reference also carries the current that the other columns of the macro draw from it in the same read.
     """
-    reads, probe_start = column_schedule(windows, probe)
+    reads, probe_start = column_schedule(windows, probe, *((cycle["sae_ns"], cycle["lead_ns"]) if cycle else ()))
     cycles = [read["start"] for read in reads] + ([probe_start] if probe else [])
     fires = [read["sae"] for read in reads] + ([probe_start + ROW_ON_NS + 0.8] if probe else [])
     stop = cycles[-1] + CYCLE_NS
@@ -188,6 +217,10 @@ def column_deck(runner, name, windows, sae_shape, cut_ns, probe):
         sae += [(fire + offset, f"{{{share:.4f}*vdd}}") for offset, share in sae_shape]
         sae += [(start + SAE_OFF_NS, "{vdd}"), (start + SAE_OFF_NS + EDGE_NS, "0")]
     restore = [(fire + RESTORE_NS, start + SAE_OFF_NS + 0.2) for fire, start in zip(fires, cycles)]
+    sources = {"pre": (pwl(pre), 500), "pre_b": (pwl(pre_b), 500), "sae": (pwl(sae), 500),
+               "rs": (pulses(restore), 500), "rs_b": (pulses(restore, low="{vdd}", high="0"), 500)}
+    if cycle:
+        sources = {port: (replay(cycle[port], cycles, stop), REPLAY_OHM) for port in sources}
     rows = {0: [], 1: []}
     for read in reads:
         rows[read["row"]].append((read["row_on"] - EDGE_NS / 2, read["sae"] + cut_ns))
@@ -198,19 +231,20 @@ def column_deck(runner, name, windows, sae_shape, cut_ns, probe):
     lines = [f"* {name}  one column read against its bitline signal",
              runner.includes(),
              "xcol wl0 wl1 " + " ".join(f"wl{row}" for row in range(2, 16)),
-             "+    pre pre_b d we_en we_en_b sae rs rs_b q vbl vdda vddp 0 column",
+             f"+    pre pre_b d we_en we_en_b sae rs rs_b q {'vbl_col' if cycle else 'vbl'} vdda vddp 0 column",
              "vdda vdda 0 {vdd}", "vddp vddp 0 {vdd}", "xref vbl vdda 0 vbl_ref",
              "vload vload 0 {vdd}", "xload q 0 0 vload vload qo sky130_fd_sc_hd__inv_1",
              "vwl wl_off 0 0"]
     lines += [f"rwl{row} wl{row} wl_off 1k" for row in range(2, 16)]
+    if cycle:
+        # The other columns read in the same cycle and draw the same current from the shared reference
+        lines += ["vvbl_col vbl vbl_col 0", f"fvbl_others vbl 0 vvbl_col {COLUMNS - 1}"]
     lines += ["vd d_src 0 0", "rd d d_src 500", "vwe we_src 0 0", "rwe we_en we_src 500",
-              "vweb we_b_src 0 {vdd}", "rweb we_en_b we_b_src 500",
-              f"vpre pre_src 0 {pwl(pre)}", "rpre pre_src pre 500",
-              f"vpreb pre_b_src 0 {pwl(pre_b)}", "rpreb pre_b_src pre_b 500",
-              f"vsae sae_src 0 {pwl(sae)}", "rsae sae_src sae 500",
-              f"vrs rs_src 0 {pulses(restore)}", "rrs rs_src rs 500",
-              f"vrsb rs_b_src 0 {pulses(restore, low='{vdd}', high='0')}", "rrsb rs_b_src rs_b 500",
-              f"vwl0 wl0_src 0 {pulses(rows[0])}", "rwl0 wl0_src wl0 200",
+              "vweb we_b_src 0 {vdd}", "rweb we_en_b we_b_src 500"]
+    for port, (source, ohm) in sources.items():
+        element = port.replace("_", "")
+        lines += [f"v{element} {port}_src 0 {source}", f"r{element} {port}_src {port} {ohm}"]
+    lines += [f"vwl0 wl0_src 0 {pulses(rows[0])}", "rwl0 wl0_src wl0 200",
               f"vwl1 wl1_src 0 {pulses(rows[1])}", "rwl1 wl1_src wl1 200"]
     if probe:
         level = f"{PROBE_CHARGE_FC / PROBE_NS}u"
@@ -247,12 +281,12 @@ def column_loads(runner):
     return capacitance, blocks.port_loads_ff(table, runner.vdd, edges)
 
 
-def column_sense(runner, sae_shape, cut_ns):
-    """Sense delay and output delay against the bitline signal, with sae and the row cut as the path run has them."""
-    text, reads, _ = column_deck(runner, "column_sense", WINDOWS_NS, sae_shape, cut_ns, probe=False)
+def column_sense(runner, cycle, cut_ns):
+    """Sense delay and output delay against the bitline signal, in the controller's cycle as the path run has it."""
+    text, reads, _ = column_deck(runner, "column_sense", WINDOWS_NS, SOURCE_EDGE, cut_ns, probe=False, cycle=cycle)
     table = column_table(runner, "column_sense", text)
     ns = 1e-9
-    windows = [(read["start"] * ns, (read["start"] + CYCLE_NS) * ns, read["q"]) for read in reads]
+    windows = [(read["start"] * ns, (read["start"] + CYCLE_NS) * ns, read["q"]) for read in reads if read["measured"]]
     return blocks.sense_points(table, runner.vdd, windows)
 
 
@@ -318,11 +352,21 @@ def path_deck(runner, loads):
 
 
 def path_blocks(runner, loads):
+    """Delays of the path, and the column's lines over the last read's clock cycle."""
     text, reads = path_deck(runner, loads)
     runner.run("path", text)
     table = read_table(runner.folder / "path.txt")
     renamed = {re.sub(r"^v\(xdut\.(?:xcore\.)?", "v(", name): trace for name, trace in table.items()}
-    return blocks.path_delays(renamed, runner.vdd, reads)
+    delays = blocks.path_delays(renamed, runner.vdd, reads)
+    begin, stop, _ = reads[-1]
+    traces = blocks.cycle_waveforms(renamed, list(REPLAYED.values()), begin, stop)
+    cycle = {port: traces[name] for port, name in REPLAYED.items()}
+    fire = crossing(renamed["time"], renamed["v(sae)"], runner.vdd / 2, begin, stop, rising=True)
+    if not fire > begin:
+        raise BenchError("sae did not fire in the path run's last read")
+    cycle["sae_ns"] = 1e9 * (fire - begin)
+    cycle["lead_ns"] = max(0.0, delays["enable_to_sae_ns"] - delays["enable_to_row_ns"])
+    return delays, cycle
 
 
 # ------------------------------------------------------------------------------
@@ -373,10 +417,10 @@ def main(arguments):
         runner = Runner(Path(environment["DIR"]) / "blocks", environment["HEADER"], environment["NETLIST"],
                         float(environment["VDD"]))
         capacitance, loads = column_loads(runner)
-        delays = path_blocks(runner, loads)
-        shape = delays.pop("sae_shape")
+        delays, cycle = path_blocks(runner, loads)
+        delays.pop("sae_shape")    # the column's sense run replays sae's whole cycle instead
         edges = {name: delays.pop(name) for name in ("sae_rise_ns", "sae_to_cut_ns")}
-        points, outputs = column_sense(runner, shape, edges["sae_to_cut_ns"])
+        points, outputs = column_sense(runner, cycle, edges["sae_to_cut_ns"])
         nominal = cell_currents(runner, 1, drop_v=CELL_DROP_V)
         full, dropped = statistics.fmean(nominal[:8]), statistics.fmean(nominal[8:])
         parameters = dict(delays, cell_current_ua=full, cell_conductance_us=(full - dropped) / CELL_DROP_V,

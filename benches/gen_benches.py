@@ -99,7 +99,8 @@ def main():
         "read_current": deck("supply current in back-to-back reads", "read_current", 50, clock + supplies, gates=True),
         "standby": deck("array supply current when idle", "standby", 100, clock + ["i(vvdda)"]),
         "path": deck("controller and row path from clock to sae", "path", 40,
-                     clock + ["v(xdut.wl_en)", "v(xdut.xcore.sae)", "v(xdut.xcore.wl3)", "v(xdut.xcore.wl12)"], gates=True),
+                     clock + ["v(xdut.wl_en)", "v(xdut.xcore.sae)", "v(xdut.xcore.wl3)", "v(xdut.xcore.wl12)"]
+                     + [f"v(xdut.xcore.{line})" for line in ("pre_line", "pre_b_line", "rs", "rs_b")], gates=True),
     }
     for name, text in decks.items():
         (HERE / f"{name}.sp").write_text(text)

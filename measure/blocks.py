@@ -77,6 +77,32 @@ def path_delays(table, vdd, reads):
             "sae_to_cut_ns": 1e9 * max(cut, default=0.0), "sae_shape": shapes[slew.index(max(slew))]}
 
 
+def cycle_waveforms(table, names, begin, stop, step=10e-12, tolerance=1e-3):
+    """Each named trace over one cycle as (ns from begin, volts) points, for a run that replays it.
+
+    The trace is sampled every step, and points that lie within tolerance of the line through their
+    neighbours are dropped, so flat stretches keep only their ends.
+    """
+    _need(table, "time", *names)
+    time = table["time"]
+    if not (time[0] <= begin < stop <= time[-1] + step / 2):
+        raise WaveformError(f"the run does not cover {begin * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    grid = np.arange(begin, min(stop, time[-1]) + step / 2, step)
+    found = {}
+    for name in names:
+        levels = np.interp(grid, time, table[name])
+        keep = [0]
+        for index in range(1, len(grid) - 1):
+            last = keep[-1]
+            share = (grid[index] - grid[last]) / (grid[index + 1] - grid[last])
+            line = levels[last] + share * (levels[index + 1] - levels[last])
+            if abs(levels[index] - line) > tolerance:
+                keep.append(index)
+        keep.append(len(grid) - 1)
+        found[name] = tuple((1e9 * (grid[index] - begin), float(levels[index])) for index in keep)
+    return found
+
+
 # ------------------------------------------------------------------------------
 # Column
 # ------------------------------------------------------------------------------

@@ -72,3 +72,31 @@ def test_column_standin_carries_each_load():
     loads = {"wl": 3.2, "pre": 30.0, "pre_b": 2.0, "sae": 20.0, "rs": 10.0, "rs_b": 5.0}
     text = bench.column_standin(loads)
     assert text.count("3.2f") == 16 and "csae sae vss 20f" in text and ".ends column" in text
+
+
+# ------------------------------------------------------------------------------
+# Column schedule
+# ------------------------------------------------------------------------------
+
+def test_schedule_leads_each_read_with_the_opposite_row():
+    reads, probe = bench.column_schedule((0.1, 0.4), False, sae_ns=2.0, lead_ns=0.5)
+    assert probe is None
+    assert [(read["row"], read["measured"]) for read in reads] == [(1, False), (0, True), (0, False), (1, True)]
+    for index, read in enumerate(reads):
+        assert read["start"] == pytest.approx(bench.FIRST_NS + index * bench.CYCLE_NS)
+        assert read["sae"] == pytest.approx(read["start"] + 2.0)
+    assert [read["sae"] - read["row_on"] for read in reads] == pytest.approx([0.5, 0.1, 0.5, 0.4])
+
+
+def test_schedule_without_a_cycle_fires_sae_the_window_after_the_row():
+    reads, probe = bench.column_schedule((0.1, 0.4), True)
+    assert all(read["measured"] for read in reads) and [read["row"] for read in reads] == [0, 1]
+    assert [read["row_on"] - read["start"] for read in reads] == pytest.approx([bench.ROW_ON_NS] * 2)
+    assert [read["sae"] - read["row_on"] for read in reads] == pytest.approx([0.1, 0.4])
+    assert probe == pytest.approx(bench.FIRST_NS + 2 * bench.CYCLE_NS)
+
+
+def test_replayed_line_repeats_its_cycle_from_each_start():
+    text = bench.replay(((0.0, 0.0), (1.0, 1.5), (19.0, 1.5), (19.5, 0.0)), (5.0, 25.0), 45.0)
+    assert text.startswith("pwl(0.0000n 0.00000 5.0000n 0.00000 6.0000n 1.50000")
+    assert "25.0000n 0.00000 26.0000n 1.50000 44.0000n 1.50000 44.5000n 0.00000)" in text
