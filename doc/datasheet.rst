@@ -249,7 +249,10 @@ none of them taken from the macro's own access run:
 - the bitline capacitance from a known charge taken from bl (the extracted
   column)
 - the sense delay and the output delay against the bitline signal at sae
-  (the extracted column, with sae and the row cut as the path run has them)
+  (the extracted column, with pre, pre_b, sae, rs, rs_b and the row cut as
+  the path run has them, each measured read following a read of the
+  opposite data, and the reference loaded with the other 15 columns'
+  current)
 - the offset sigma over 8 fixed-seed samples and the cell current spread
   over 32 cells of two columns
 
@@ -263,11 +266,10 @@ of 256 independent cells. Both are assumptions. Mismatch is not known to
 stay normal that far into its tails, and the 16 cells of a column share
 their sense amplifier's offset.
 
-At the cold corners the model reads 11.6% (ss_cold) and 16.0% (fs_cold)
-short, because the StrongARM's decision depends on the common mode at sae,
-and in the macro VBL and the bitlines sit 20 to 30 mV lower than in the
-column's own run. At fs_cold this misses the 15% agreement, which stays
-open in signoff/pending. The model's
+At the cold corners the StrongARM's decision depends on the common mode at
+sae and on the levels that the previous read left on its inner nodes, which
+is why the sense run takes VBL under the load of all 16 columns and reads
+after the opposite data. The model's
 figures over the supply and temperature grid at tt are drawn in the
 following figure (records runs/grid.txt and runs/yield.txt, from
 ``make grid`` and ``make yield``).
@@ -275,7 +277,7 @@ following figure (records runs/grid.txt and runs/yield.txt, from
 .. image:: model_grid.png
 
 The model's access time over the grid at tt, from ``make grid`` on commit
-e10a436 (record runs/grid.txt), is given in the following table. At 1.5 V
+02036ce (record runs/grid.txt), is given in the following table. At 1.5 V
 the read is slowest when cold, because the lvt input pair and the periphery
 lose more overdrive at -40 C than the cell gains in current. From 1.8 V up
 the access time barely moves with temperature.
@@ -283,27 +285,27 @@ the access time barely moves with temperature.
 ========== ========== ========== ========== ==========
 VDD        -40 C      27 C       85 C       125 C
 ========== ========== ========== ========== ==========
-1.50 V     3.16 ns    2.82 ns    2.62 ns    2.53 ns
-1.65 V     2.28 ns    2.17 ns    2.12 ns    2.09 ns
-1.80 V     1.83 ns    1.81 ns    1.80 ns    1.81 ns
-1.95 V     1.55 ns    1.56 ns    1.59 ns    1.61 ns
+1.50 V     3.41 ns    2.91 ns    2.68 ns    2.59 ns
+1.65 V     2.36 ns    2.22 ns    2.16 ns    2.14 ns
+1.80 V     1.87 ns    1.84 ns    1.83 ns    1.84 ns
+1.95 V     1.58 ns    1.59 ns    1.61 ns    1.64 ns
 ========== ========== ========== ========== ==========
 
 The bitline signal at sae for a cell 4 sigma weak in read current, from
-``make yield`` on commit e10a436 (record runs/yield.txt, 40 offset samples
+``make yield`` on commit 02036ce (record runs/yield.txt, 40 offset samples
 and 96 cell-current samples at each point), is given in the following
 table. The offset sigma over those samples was 5.3 to 6.1 mV at every point.
 
 ========== ========== ========== ========== ==========
 VDD        -40 C      27 C       85 C       125 C
 ========== ========== ========== ========== ==========
-1.50 V     272 mV     217 mV     182 mV     165 mV
-1.65 V     293 mV     235 mV     205 mV     186 mV
-1.80 V     320 mV     259 mV     222 mV     206 mV
-1.95 V     342 mV     277 mV     246 mV     229 mV
+1.50 V     275 mV     216 mV     181 mV     167 mV
+1.65 V     292 mV     235 mV     205 mV     187 mV
+1.80 V     320 mV     257 mV     222 mV     205 mV
+1.95 V     341 mV     275 mV     242 mV     230 mV
 ========== ========== ========== ========== ==========
 
-The modelled failure rate per read is below 4e-92 at every grid point (the
+The modelled failure rate per read is below 3e-92 at every grid point (the
 highest at 1.5 V and -40 C), and the macro's yield rounds to 1. Rates this
 small say only that the signal stands more than 20 sigma clear of the
 offset. They lie far outside the range where normal tails can be trusted,
@@ -341,13 +343,7 @@ model at the same corners)
 OpenSTA on the routed controller of commit d8b31d9,   4.2
 record runs/ctrl_inputs.txt
 ``make grid`` and ``make yield`` on commit         8
-e10a436, records runs/grid.txt and runs/yield.txt
+02036ce, records runs/grid.txt and runs/yield.txt
 Nominal snm run at ss_cold, ``make plots``         6 (butterflies)
 Magic layout of the column, ``make plots``         9
 ================================================== =========================================
-
-The grid and the yield were run before the controller change of commit
-d8b31d9 (clock gates that delay only their rising edge, we_en ended at the
-falling clock edge), which moved the clock pin to wl_en from 0.55 to
-0.61 ns at ss_cold and left the rest of the read path as it was. They were
-not run again.

@@ -368,17 +368,20 @@ with the model's block runs in the same bench.
    signal follows the resulting exponential approach.
 3. At the cold corners the StrongARM's decision depends strongly on the
    common mode at its inputs. The column's sense run at ss_cold with its VBL
-   held 50 mV low decided in 0.90 ns against 0.60 ns, about 6 ps per mV. In
-   the macro, VBL sits 20 to 26 mV below half supply through back-to-back
-   accesses (vbl_restore) and the high bitline stands 20 to 30 mV lower at
-   sae than in the column run, whose reference serves one column. The model
-   therefore read 9.4 and 11.8% short at ss_cold and fs_cold in the whole
-   run of commit 3732811, and 11.6 and 16.0% short in that of commit
-   d8b31d9, whose restore phase starts earlier, against the 15% limit; it
-   reads within 2% at the warm corners. Replaying the macro's VBL must not
-   take the macro's own access charge. A vbl_ref block run under the
-   column's measured charge per access would give it, and is not built
-   (doc/attempts/model_agreement_1.rst to model_agreement_3.rst).
+   held 50 mV low decided in 0.90 ns against 0.60 ns, about 6 ps per mV. The
+   model read 9.4 and 11.8% short at ss_cold and fs_cold in the whole run of
+   commit 3732811, and 11.6 and 16.0% short in that of commit d8b31d9,
+   against the 15% limit (doc/attempts/model_agreement_1.rst to
+   model_agreement_3.rst). Probes of the macro at fs_cold found three
+   causes: VBL 35 to 40 mV lower at sae than in the sense run, because one
+   reference serves 16 columns; a precharge, restore and sae end scheduled
+   by the sense run itself rather than by the controller; and reads of the
+   same data twice in a row, where the macro's worst read follows one of
+   the opposite data (item 8). The sense run now replays pre, pre_b, sae,
+   rs and rs_b from the path run, reads the opposite data before each
+   measured read, and loads the reference with 15 times the column's own
+   current from VBL. The model then read 3.4% short at fs_cold
+   (doc/attempts/model_agreement_4.rst).
 4. Eight columns in one deck, each with its own mismatch draw, took 66 s for
    their offset search against 34 s for eight decks of one column, because
    the step control follows the union of their edges. Each offset sample of
@@ -416,3 +419,15 @@ with the model's block runs in the same bench.
    from 7.09 to 2.11 mV at ss_cold. The earlier precharge leaves the pairs
    closer together but moves more charge onto VBL, and the read scheme's
    buckets were sized for the later start. This margin was not restored.
+8. The StrongARM's inner nodes, the drains of the input pair, have no reset
+   device since section 7, item 6, and precharge only through the latch
+   nfets, which turn off once the nodes reach about a threshold below VDD.
+   In the probes of item 3 at fs_cold they stood up to 180 mV apart at the
+   next sae after a read of the opposite data or a write, and the decision
+   first has to undo that imbalance: the column's sense run decided in
+   0.88 ns at 29 mV of bitline signal but 1.09 ns at 514 mV. The 3 mV of
+   section 7, item 6 therefore does not hold for a read after the opposite
+   data at fs_cold. The access model now reads after the
+   opposite data, which is the slow case, and the reset of the inner nodes
+   belongs to the change of the read scheme that the read current needs;
+   it is not changed here.
