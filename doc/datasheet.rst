@@ -115,11 +115,11 @@ model of section 8 at the same corner.
 ========= =============== =========== =====================
 Corner    Transistors     Model       Model against them
 ========= =============== =========== =====================
-tt        2.91 ns         2.86 ns     -1.9 %
-ss_cold   4.76 ns         4.21 ns     -11.6 %
-ff_hot    2.17 ns         2.19 ns     +0.8 %
-sf_hot    2.48 ns         2.49 ns     +0.3 %
-fs_cold   4.12 ns         3.46 ns     -16.0 %
+tt        2.91 ns         2.91 ns     -0.2 %
+ss_cold   4.76 ns         4.77 ns     +0.3 %
+ff_hot    2.17 ns         2.19 ns     +0.6 %
+sf_hot    2.48 ns         2.49 ns     +0.5 %
+fs_cold   4.12 ns         3.98 ns     -3.4 %
 ========= =============== =========== =====================
 
 The limit is 5 ns at every corner, and the model must agree within 15%.
@@ -338,10 +338,10 @@ table.
 Run                                                Sections
 ================================================== =========================================
 Whole run of ``.ci/run`` on a clean clone of       4.1, 5, 6, 7, the read waveforms of 9
-commit d8b31d9 (extracted column, schematic cell,
+commit 88c5125 (extracted column, schematic cell,
 model at the same corners)
-OpenSTA on the routed controller of commit d8b31d9,   4.2
-record runs/ctrl_inputs.txt
+OpenSTA on the routed controller of commit         4.2
+d8b31d9, record runs/ctrl_inputs.txt
 ``make grid`` and ``make yield`` on commit         8
 02036ce, records runs/grid.txt and runs/yield.txt
 Nominal snm run at ss_cold, ``make plots``         6 (butterflies)

@@ -245,14 +245,15 @@ run that covers it.
 =================
 
 The CPU time and peak memory of each bench were taken from the whole run of
-`.ci/run` on a clean clone of commit d8b31d9, in which `signoff run -j 6`
+`.ci/run` on a clean clone of commit 88c5125, in which `signoff run -j 6`
 shared eight cores, with every macro-level bench on the extracted column.
 Every ngspice deck of a bench ends with `rusage all`, so the time is
 ngspice's own elapsed time of each run and the memory its "Maximum ngspice
-program size". The access and read_margin benches are commands whose block
-runs do not all print it, so their time is the wall time of each command
-from its first to its last file, on the loaded machine. The following table
-lists the benches.
+program size". The snm, sa_offset and sense_cycle logs of this run print no
+program size, and their memory is that of the whole run of commit d8b31d9.
+The access and read_margin benches are commands; their time is the sum of
+ngspice's elapsed time over the command's block runs and transistor run.
+The following table lists the benches.
 
 .. list-table::
    :header-rows: 1
@@ -265,56 +266,56 @@ lists the benches.
      - Budget
    * - macro
      - 6
-     - 1347.4 s (tt)
-     - 129.0 min
+     - 1639.2 s (fs_cold)
+     - 151.8 min
      - 3161 MB
-     - 15 CPU min a run, missed by up to 7.5 min
+     - 15 CPU min a run, missed by up to 12.4 min
    * - access
      - 5
-     - 569 s (ss_cold)
-     - 46.0 min
+     - 522 s (ss_cold transistor run)
+     - 51.3 min
      - 3403 MB
-     - block runs at most 132 s of wall time a corner
+     - block runs 100 to 106 s of ngspice time a corner
    * - read_margin
      - 1
-     - 135 s (ss_cold)
-     - 2.3 min
+     - 43.9 s (ss_cold path run)
+     - 1.5 min
      - 1135 MB
-     - block runs at most 135 s of wall time a corner
+     - 
    * - read_current
      - 1
-     - 465.4 s (tt)
-     - 7.8 min
+     - 486.3 s (tt)
+     - 8.1 min
      - 3398 MB
      - 
    * - standby
      - 1
-     - 155.0 s (ff_hot)
-     - 2.6 min
-     - 3154 MB
+     - 159.5 s (ff_hot)
+     - 2.7 min
+     - 3090 MB
      - 
    * - snm
      - 500
-     - 1.0 s (tt)
-     - 6.1 min
+     - 1.1 s (fs_cold)
+     - 6.8 min
      - 32 MB
      - 2 s a sample, met
    * - sa_offset
      - 200
-     - 8.4 s (ff_hot)
-     - 18.1 min
+     - 8.1 s (tt)
+     - 18.3 min
      - 170 MB
-     - 4 s a sample, missed (5.4 s on average)
+     - 4 s a sample, missed (5.5 s on average)
    * - sense_cycle
      - 5
-     - 25.5 s (sf_hot)
-     - 1.8 min
+     - 25.8 s (ss_cold)
+     - 1.7 min
      - 173 MB
      - 
    * - sense_cycle (column.toml)
      - 3
-     - 25.3 s
-     - 1.2 min
+     - 22.1 s (ss_cold)
+     - 1.0 min
      - 173 MB
      - 
    * - ctrl_sim, ctrl_flow
@@ -325,23 +326,23 @@ lists the benches.
      - OpenSTA and Icarus
 
 The planted faults reran the standby bench, the read_margin bench at
-ss_cold, the controller bench and LVS of the column (4.0 min of
-ngspice time in the runs that print it). The whole run took 46 min 34 s of wall
-time and 221.6 CPU minutes of user time by /usr/bin/time, against 180 CPU
-minutes (R8), which it misses. The macro bench, whose deck changed only in
-the controller's bridge delays, took 148.0 min in the first whole run of
-this session (commit 3732811) against 97.6 min in the whole run of commit
-4865932, and the access deck with the synthesised controller took 377 s at
-ss_cold alone here against 277 s in that whole run, so this machine runs
-these decks about 1.4 to 1.5 times slower than the one on which the budget
-was met. The model's block runs add 2 to 2.5 min of wall time to each
-corner of the access bench, the read_margin bench about 2 min, and the
-first routed controller (1,212 transistors against 1,002) about 7% to
-each timing run. On a machine of two cores this run would take close to
-two hours of wall time. The macro bench is more than half of the CPU
-time, and its 150 ps step is the open step_check item. The largest run
-held 3403 MB, so the Makefile's 3.5 GB for each parallel run (R15) still
-holds.
+ss_cold and the controller bench (152 s of wall time in signoff's report
+of the macro), and LVS of the column in its own configuration. The whole
+run took 52 min 18 s of wall time and 255.4 CPU minutes of user time by /usr/bin/time, against 180
+CPU minutes (R8), which it misses. The whole run of commit d8b31d9 took
+46 min 34 s and 221.6 CPU minutes; of the 34 minutes more, the macro bench,
+whose deck did not change, took 22.8 min more (129.0 to 151.8 min), so the
+machine's speed varies between runs by more than the deck changes. The
+access bench's column sense run now covers eight reads in the controller's
+cycle; the two runs' access figures were taken by different methods (wall
+time then, ngspice time now), so its share of the difference is not known.
+The macro bench took 148.0 min
+in the first whole run of commit 3732811 and 97.6 min in that of commit
+4865932, on a faster machine. On a machine of two
+cores this run would take more than two hours of wall time. The macro
+bench is more than half of the CPU time, and its 150 ps step is the open
+step_check item. The largest run held 3403 MB, so the Makefile's 3.5 GB
+for each parallel run (R15) still holds.
 
 4 Crossings, step checks and runs not made
 ==========================================

@@ -39,6 +39,8 @@ The access bench alone at fs_cold and at ss_cold on commit 02036ce,
 extracted column (``signoff sim signoff/microcache.toml access --corner
 fs_cold``, then ``--corner ss_cold``), and the model alone at the other
 corners against the transistor figures of the whole run of commit d8b31d9.
+Then the whole run of ``.ci/run`` on a clean clone of commit 88c5125,
+extracted column.
 
 3 Figure
 ========
@@ -51,13 +53,16 @@ were 0.88 ns at 29 mV of bitline signal, 0.99 ns at 80 mV, 0.88 ns at
 At ss_cold the model read 4.77 ns against 4.76 ns, 0.3% long. At
 the other corners the model alone read 2.91 ns at tt (2.91 ns on the
 transistors), 2.19 ns at ff_hot (2.17 ns) and 2.49 ns at sf_hot (2.48 ns),
-all within 0.6%.
+all within 0.6%. The whole run of commit 88c5125 gave the same figures at
+every corner: 0.2% at tt, 0.3% at ss_cold, 0.6% at ff_hot, 0.5% at sf_hot
+and 3.4% at fs_cold.
 
 4 Analysis
 ==========
 
-The row is met at every corner in these runs. The decision times do not
-fall monotonically with the signal at fs_cold, because the history that
-each read starts from still varies with the data of the read before; the
-model interpolates between these points, so its sense delay carries that
-scatter. The whole run gives the figures of record (README, results).
+The row is met at every corner in these runs, and leaves signoff/pending.
+The decision times do not fall monotonically with the signal at fs_cold.
+The cause was not traced; the inner nodes' levels, which the read before
+sets, are the likely one (design notes, section 10, item 8). The model
+interpolates between these points, so its sense delay carries that
+scatter.

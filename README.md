@@ -50,7 +50,7 @@ The macro contains the blocks shown in the following figure.
 ## 2 Results
 
 The figures below come from the whole run of `.ci/run` on a clean clone of
-commit d8b31d9 on 2026-12-26 (`signoff run` on signoff/column.toml and
+commit 88c5125 on 2026-12-26 (`signoff run` on signoff/column.toml and
 signoff/microcache.toml, fixed seeds). Every macro-level bench simulates the
 extracted column, with the rest of the macro (decoder, wl_timing, vbl_ref,
 kit buffers and the routed controller as kit transistor cells) from
@@ -67,7 +67,7 @@ reasons in signoff/pending.
 | function, bit errors | 0 | 0 | every corner | extracted column | met |
 | function_1v4, bit errors (stretch) | 0 | 0 | tt, 1.4 V | extracted column | met |
 | access_time | at most 5 ns | 4.76 ns | ss_cold, 1.5 V | extracted column | met |
-| model_agreement | at most 15 % | 16.0 % | fs_cold, 1.5 V | model against extracted column | open |
+| model_agreement | at most 15 % | 3.4 % | fs_cold, 1.5 V | model against extracted column | met |
 | read_snm, lowest of 100 | at least 50 mV | 199.0 mV | sf_hot, 1.5 V | schematic cell | met |
 | write_trip, lowest of 100 | at least 150 mV | 340.0 mV | ff_hot, 1.5 V | schematic cell | met |
 | snm_gain, lowest of 100 (stretch) | at least 1.3 | 0.847 | ss_cold, 1.5 V | schematic cell | missed |
@@ -92,28 +92,30 @@ the following table.
 
 | Corner | Transistors | Model | Difference | Bitline signal at sae (model) |
 |---|---|---|---|---|
-| tt | 2.91 ns | 2.86 ns | 1.9 % | 261 mV |
-| ss_cold | 4.76 ns | 4.21 ns | 11.6 % | 334 mV |
-| ff_hot | 2.17 ns | 2.19 ns | 0.8 % | 208 mV |
-| sf_hot | 2.48 ns | 2.49 ns | 0.3 % | 223 mV |
-| fs_cold | 4.12 ns | 3.46 ns | 16.0 % | 276 mV |
+| tt | 2.91 ns | 2.91 ns | 0.2 % | 261 mV |
+| ss_cold | 4.76 ns | 4.77 ns | 0.3 % | 334 mV |
+| ff_hot | 2.17 ns | 2.19 ns | 0.6 % | 208 mV |
+| sf_hot | 2.48 ns | 2.49 ns | 0.5 % | 223 mV |
+| fs_cold | 4.12 ns | 3.98 ns | 3.4 % | 276 mV |
 
-The model reads within 1.9% of the transistors at the warm corners and 11.6 to
-16.0% short at ss_cold and fs_cold, where the StrongARM's decision depends on
-the common mode at sae, which the macro holds 20 to 30 mV lower than the
-column's own block run (doc/design_notes.rst, section 10). Of the 428.8 uA of
-read current, 68.2 uA was drawn from vdda and 360.6 uA from vddp. The row
-stays open for a change of the read scheme, after three recorded attempts at
-the present one (doc/attempts/read_current_1.rst to read_current_3.rst). The
-sense-amplifier offset sigma was 10.2 mV at fs_cold and 8.8 mV at ss_cold, and
-at most 5.9 mV at the other corners. VBL ended the restore phases at most 25.4
-mV from half supply (ss_cold), and the pairs within 2.11 mV. The column's
-configuration ended SIGNOFF PASS. The macro's ended SIGNOFF FAIL, because
-model_agreement missed the 15% at fs_cold and was not yet on
-signoff/pending. That row has since been listed there with three recorded
-attempts (doc/attempts/model_agreement_1.rst to model_agreement_3.rst), a
-change of signoff/pending alone, and no whole run was made after it. The
-datasheet (doc/datasheet.rst) gives the model over the supply and
+The model reads within 0.6% of the transistors at four corners and 3.4%
+short at fs_cold, where the StrongARM's decision depends on the levels that
+the previous read leaves on its inner nodes. Its column sense run follows
+the controller's cycle, reads after the opposite data and loads the
+reference with all 16 columns (doc/design_notes.rst, section 10, and
+doc/attempts/model_agreement_4.rst). Of the 428.8 uA of read current,
+68.2 uA was drawn from vdda and 360.6 uA from vddp. The row stays open for a
+change of the read scheme, after three recorded attempts at the present one
+(doc/attempts/read_current_1.rst to read_current_3.rst). The
+sense-amplifier offset sigma was 10.2 mV at fs_cold and 8.8 mV at ss_cold,
+and at most 5.9 mV at the other corners. VBL ended the restore phases at
+most 25.4 mV from half supply (ss_cold), and the pairs within 2.11 mV. The
+column's configuration ended SIGNOFF PASS. The macro's ended SIGNOFF OPEN,
+with read_current alone open among the rows and two parts of the
+project's own not built (signoff/pending). The whole run took 52 min of
+wall time and 255 CPU minutes, against the 180 CPU minutes of the
+architecture's simulation-time budget (doc/design_review.rst, section 3).
+The datasheet (doc/datasheet.rst) gives the model over the supply and
 temperature grid.
 
 ## 3 Layout
