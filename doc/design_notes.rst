@@ -431,3 +431,38 @@ with the model's block runs in the same bench.
    opposite data, which is the slow case, and the reset of the inner nodes
    belongs to the change of the read scheme that the read current needs;
    it is not changed here.
+
+11 Read scheme comparison
+=========================
+
+The two ways of the read scheme were compared on edited copies of the
+extracted column of commit 88c5125 (doc/attempts/read_current_4.rst and
+read_current_5.rst). The figures below come from those runs.
+
+1. Read switches opened by the column's own decision saved 21.7 uA, to
+   407.1 uA at tt. The rs and rs_b drivers went, but the local rd_on and
+   rd_off now also drove the four restore enables, so the switch-gate group
+   grew from 51.3 to 63.7 uA. The way was dropped.
+2. Closing those switches as sae falls, instead of when s and r return low,
+   left the charge of the sae capacitors and the input pair on the
+   isolated sense nodes, about -250 aC a read at ss_cold, and VBL ended
+   the restore phases 38.9 mV from half supply at ss_cold and 37.2 mV at
+   fs_cold. The switches must stay closed until the restore has driven
+   the sense nodes.
+3. With the StrongARM's gates on the bitlines and the write buckets kept,
+   VBL ended the restore phases 37.1 mV low after writes at ss_cold,
+   because the writes now swing the StrongARM's gates and wiring and the
+   write buckets sank too much. Without the write buckets VBL stayed within
+   13.4 mV at every corner run.
+4. Reset pfets of 0.42/0.15 on the StrongARM's inner nodes, gated by sae,
+   cleared the levels that the previous read leaves there (27 mV apart to
+   none in a column run at fs_cold) but let the input pair pull both nodes
+   down before the latch turned on, as section 7, item 6 found, and access
+   at ss_cold went from 5.19 to 5.98 ns. They were dropped.
+5. With the StrongARM's gates on the bitlines, the input pair at 5/0.3 and
+   the sae capacitors halved to 1/0.5, access read 5.19 ns at ss_cold
+   against the 5 ns limit, and a larger pair only slowed the read
+   (5.25 ns at 7.5/0.3, 5.74 ns at 10/0.3). With the capacitors kept at
+   2/0.5 and the pair at 5/0.3 the read took 4.44 ns. Their kick as sae
+   rises probably lifts the StrongARM's common mode; that was not
+   measured.

@@ -106,7 +106,13 @@ reference with all 16 columns (doc/design_notes.rst, section 10, and
 doc/attempts/model_agreement_4.rst). Of the 428.8 uA of read current,
 68.2 uA was drawn from vdda and 360.6 uA from vddp. The row stays open for a
 change of the read scheme, after three recorded attempts at the present one
-(doc/attempts/read_current_1.rst to read_current_3.rst). The
+(doc/attempts/read_current_1.rst to read_current_3.rst). Two ways of a new
+scheme were then compared on edited copies of that run's decks, extracted
+column. The StrongARM with its gates on the bitlines and a 5/0.3 input pair
+drew 330.7 uA, read 4.44 ns at ss_cold with 5.9 mV of offset sigma, and
+held VBL within 13.2 mV at every corner, while read switches opened by
+the decision drew 407.1 uA (doc/attempts/read_current_4.rst and
+read_current_5.rst). The new scheme is not drawn yet. The
 sense-amplifier offset sigma was 10.2 mV at fs_cold and 8.8 mV at ss_cold,
 and at most 5.9 mV at the other corners. VBL ended the restore phases at
 most 25.4 mV from half supply (ss_cold), and the pairs within 2.11 mV. The
