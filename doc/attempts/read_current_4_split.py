@@ -24,6 +24,8 @@ COLUMNS = 16
 
 def move_supply(lines, subckt, groups):
     """Move the supply pins of grouped devices in one subckt onto sensed nets."""
+    wanted = {name for _, names in groups.values() for name in names}
+    seen = set()
     output, inside = [], False
     for line in lines:
         fields = line.split()
@@ -38,7 +40,12 @@ def move_supply(lines, subckt, groups):
             group = next(group for group, (_, names) in groups.items() if fields[0] in names)
             fields[1:5] = [f"{rail}_{group}" if node == rail else node for node in fields[1:5]]
             line = " ".join(fields)
+            seen.add(fields[0])
         output.append(line)
+
+    # device names are those of one extraction, so a missing one stops the edit
+    if seen != wanted:
+        sys.exit(f"{subckt}: devices not found: {' '.join(sorted(wanted - seen))}")
     return output
 
 
@@ -58,17 +65,23 @@ def instrument(folder):
     (folder / "cells.spice").write_text("\n".join(cells) + "\n")
 
     deck = (folder / "run.sp").read_text()
-    deck = deck.replace("xbuf_pre pre_n vss vss vddp vddp pre_line", "xbuf_pre pre_n vss vss vddp_pre vddp_pre pre_line")
-    deck = deck.replace("xinv_pre_b pre_n vss vss vddp vddp pre_b_line", "xinv_pre_b pre_n vss vss vddp_pre vddp_pre pre_b_line")
-    deck = deck.replace("xref vbl vdda vss vbl_ref", "xref vbl vdda_ref vss vbl_ref\nVsense_pre vddp vddp_pre 0\nVsense_ref vdda vdda_ref 0")
     probes = " ".join(sensor_names())
-    deck = deck.replace("save v(clk) i(vvdda) i(vvddp)", f"save v(clk) i(vvdda) i(vvddp) {probes}")
-    deck = deck.replace("wrdata read_current.txt v(clk) i(vvdda) i(vvddp)", f"wrdata read_current.txt v(clk) i(vvdda) i(vvddp) {probes}")
+    edits = [
+        ("xbuf_pre pre_n vss vss vddp vddp pre_line", "xbuf_pre pre_n vss vss vddp_pre vddp_pre pre_line"),
+        ("xinv_pre_b pre_n vss vss vddp vddp pre_b_line", "xinv_pre_b pre_n vss vss vddp_pre vddp_pre pre_b_line"),
+        ("xref vbl vdda vss vbl_ref", "xref vbl vdda_ref vss vbl_ref\nVsense_pre vddp vddp_pre 0\nVsense_ref vdda vdda_ref 0"),
+        ("save v(clk) i(vvdda) i(vvddp)", f"save v(clk) i(vvdda) i(vvddp) {probes}"),
+        ("wrdata read_current.txt v(clk) i(vvdda) i(vvddp)", f"wrdata read_current.txt v(clk) i(vvdda) i(vvddp) {probes}"),
+    ]
+    for old, new in edits:
+        if deck.count(old) != 1:
+            sys.exit(f"run.sp: expected one line holding '{old}'")
+        deck = deck.replace(old, new)
     (folder / "run.sp").write_text(deck)
 
 
 def report(folder):
-    sys.path.insert(0, "/work/main")
+    sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
     from measure import pattern
     from measure.waveform import read_table, average
     cycles, start_ns, _, _ = pattern.BENCHES["read_current"]
