@@ -134,7 +134,7 @@ signoff: all
 # The record keeps misses and failed runs too.
 CROSSINGS        := signoff/crossings/crossings.toml
 CROSSING_CORNERS := ss_cold_typical_passives,ff_hot_low_supply,sf_cold,fs_hot,ff_hot_high_passives,ss_cold_low_passives
-CROSSING_BENCHES := snm sa_offset sense_cycle standby macro
+CROSSING_BENCHES := snm sa_offset near_offset standby macro
 
 crossings: all
 	@mkdir -p runs

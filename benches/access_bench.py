@@ -39,7 +39,6 @@ FIRST_NS = 5.0
 PRE_OFF_NS = 0.2         # precharge off after the cycle starts
 ROW_ON_NS = 1.0          # wordline edge starts
 EDGE_NS = 0.1
-RESTORE_NS = 1.5         # rs follows sae
 SAE_OFF_NS = 10.0
 WINDOWS_NS = (0.05, 0.15, 0.45, 1.35)    # wordline at half supply to sae at half supply
 PROBE_CHARGE_FC = 10.0   # taken from bl in the capacitance cycle
@@ -49,7 +48,7 @@ CELL_DROP_V = 0.3        # second bitline level of the cell current, below VBL
 COLUMNS = 16             # columns of the macro, all sharing one vbl_ref
 REPLAY_OHM = 10          # source of a line replayed from the path run, which already carries its load
 # Column port: the path run's trace of the line that drives it
-REPLAYED = {"pre": "v(pre_line)", "pre_b": "v(pre_b_line)", "sae": "v(sae)", "rs": "v(rs)", "rs_b": "v(rs_b)"}
+REPLAYED = {"pre": "v(pre_line)", "pre_b": "v(pre_b_line)", "sae": "v(sae)"}
 
 
 class BenchError(Exception):
@@ -197,7 +196,7 @@ def column_deck(runner, name, windows, sae_shape, cut_ns, probe, cycle=None):
     """One column read through real source impedances, VBL from the reference.
 
     sae rises along sae_shape, (ns from its half-supply time, share of the supply) pairs, and the row falls
-    cut_ns after it. Where cycle is given, it maps each of the ports pre, pre_b, sae, rs and rs_b to one
+    cut_ns after it. Where cycle is given, it maps each of the ports pre, pre_b and sae to one
     clock cycle of its line in the path run, as (ns, volts) points, "sae_ns" to sae's half-supply time
     in it and "lead_ns" to the path's window from the row to sae; those lines then follow the
     controller's cycle, each read follows a read of the opposite data at the path's window, and the
@@ -216,9 +215,7 @@ def column_deck(runner, name, windows, sae_shape, cut_ns, probe, cycle=None):
     for fire, start in zip(fires, cycles):
         sae += [(fire + offset, f"{{{share:.4f}*vdd}}") for offset, share in sae_shape]
         sae += [(start + SAE_OFF_NS, "{vdd}"), (start + SAE_OFF_NS + EDGE_NS, "0")]
-    restore = [(fire + RESTORE_NS, start + SAE_OFF_NS + 0.2) for fire, start in zip(fires, cycles)]
-    sources = {"pre": (pwl(pre), 500), "pre_b": (pwl(pre_b), 500), "sae": (pwl(sae), 500),
-               "rs": (pulses(restore), 500), "rs_b": (pulses(restore, low="{vdd}", high="0"), 500)}
+    sources = {"pre": (pwl(pre), 500), "pre_b": (pwl(pre_b), 500), "sae": (pwl(sae), 500)}
     if cycle:
         sources = {port: (replay(cycle[port], cycles, stop), REPLAY_OHM) for port in sources}
     rows = {0: [], 1: []}
@@ -227,11 +224,11 @@ def column_deck(runner, name, windows, sae_shape, cut_ns, probe, cycle=None):
     probe_on = probe_start + ROW_ON_NS - 0.5 if probe else None
     cell = lambda row, path: runner.node("xcol", f"xcell{row}.{path}")
     inner = [f"xcol.{net}" for net in ("bl", "blb", "set_b", "rst_b")]
-    currents = "i(vwl0) i(vwl1) i(vsae) i(vrs) i(vrsb) i(vpre) i(vpreb)"
+    currents = "i(vwl0) i(vwl1) i(vsae) i(vpre) i(vpreb)"
     lines = [f"* {name}  one column read against its bitline signal",
              runner.includes(),
              "xcol wl0 wl1 " + " ".join(f"wl{row}" for row in range(2, 16)),
-             f"+    pre pre_b d we_en we_en_b sae rs rs_b q {'vbl_col' if cycle else 'vbl'} vdda vddp 0 column",
+             f"+    pre pre_b d we_en we_en_b sae q {'vbl_col' if cycle else 'vbl'} vdda vddp 0 column",
              "vdda vdda 0 {vdd}", "vddp vddp 0 {vdd}", "xref vbl vdda 0 vbl_ref",
              "vload vload 0 {vdd}", "xload q 0 0 vload vload qo sky130_fd_sc_hd__inv_1",
              "vwl wl_off 0 0"]
@@ -274,8 +271,6 @@ def column_loads(runner):
     cycle_end = read["start"] + SAE_OFF_NS
     edges = {"wl": ("i(vwl0)", (read["row_on"] - 0.1) * ns, (read["row_on"] + 0.8) * ns),
              "sae": ("i(vsae)", (read["sae"] - 0.1) * ns, (read["sae"] + 1.0) * ns),
-             "rs": ("i(vrs)", (read["sae"] + RESTORE_NS - 0.05) * ns, (read["sae"] + RESTORE_NS + 1.0) * ns),
-             "rs_b": ("i(vrsb)", (cycle_end + 0.15) * ns, (cycle_end + 1.0) * ns),
              "pre": ("i(vpre)", (cycle_end + 0.95) * ns, (cycle_end + 2.5) * ns),
              "pre_b": ("i(vpreb)", (read["start"] + PRE_OFF_NS - 0.05) * ns, (read["start"] + PRE_OFF_NS + 1.5) * ns)}
     return capacitance, blocks.port_loads_ff(table, runner.vdd, edges)
@@ -307,7 +302,7 @@ def cell_current_deck(runner, columns, seed=None, drop_v=0.0):
     ic = []
     for name in names:
         lines += [f"{name} " + " ".join(f"wl{row}" for row in range(16)),
-                  f"+    low high low low high low low high q_{name} half vdda vddp 0 column",
+                  f"+    low high low low high low q_{name} half vdda vddp 0 column",
                   f"v{name}_bl {runner.node(name, 'bl')} 0 pwl(0 {{vdd/2}} 16.5n {{vdd/2}} 16.6n {{vdd/2-{drop_v}}})",
                   f"v{name}_blb {runner.node(name, 'blb')} 0 {{vdd/2}}"]
         ic += [f"v({runner.node(name, f'xcell{row}.q')})=0 v({runner.node(name, f'xcell{row}.qb')})={{vdd}}"
@@ -336,9 +331,9 @@ def cell_currents(runner, columns, seed=None, drop_v=0.0):
 def column_standin(loads):
     wordlines = " ".join(f"wl{row}" for row in range(16))
     lines = ["* column stood in for by the port loads of the extracted column's run",
-             f".subckt column {wordlines} pre pre_b d we_en we_en_b sae rs rs_b q vbl vdda vddp vss"]
+             f".subckt column {wordlines} pre pre_b d we_en we_en_b sae q vbl vdda vddp vss"]
     lines += [f"cwl{row} wl{row} vss {loads['wl']:.4g}f" for row in range(16)]
-    lines += [f"c{port} {port} vss {loads[port]:.4g}f" for port in ("pre", "pre_b", "sae", "rs", "rs_b")]
+    lines += [f"c{port} {port} vss {loads[port]:.4g}f" for port in ("pre", "pre_b", "sae")]
     lines += ["rq q vss 1g", "rd d vss 1g", "rvbl vbl vss 1g", ".ends column"]
     return "\n".join(lines) + "\n"
 

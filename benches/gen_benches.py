@@ -91,7 +91,7 @@ def main():
     sense = ["v(xdut.xcore.xcol0.set_b)", "v(xdut.xcore.xcol0.rst_b)"]
     controller = ["v(xdut.wl_en)"] + [f"v(xdut.a{bit})" for bit in range(4)]
     phases = ["v(xdut.pre_b)", "v(xdut.we_en)", "v(xdut.rd_en)"]
-    pairs = [f"v(xdut.xcore.xcol{bit}.{node})" for bit in range(pattern.BITS) for node in ("bl", "blb", "sa_bl", "sa_blb")]
+    pairs = [f"v(xdut.xcore.xcol{bit}.{node})" for bit in range(pattern.BITS) for node in ("bl", "blb")]
     decks = {
         "macro": deck("power-up, checkerboard and inverse at 50 MHz", "macro", 150, clock + core + douts + pairs),
         "access": deck("clock to output over reads that flip every bit", "access", 40,
@@ -100,7 +100,7 @@ def main():
         "standby": deck("array supply current when idle", "standby", 100, clock + ["i(vvdda)"]),
         "path": deck("controller and row path from clock to sae", "path", 40,
                      clock + ["v(xdut.wl_en)", "v(xdut.xcore.sae)", "v(xdut.xcore.wl3)", "v(xdut.xcore.wl12)"]
-                     + [f"v(xdut.xcore.{line})" for line in ("pre_line", "pre_b_line", "rs", "rs_b")], gates=True),
+                     + [f"v(xdut.xcore.{line})" for line in ("pre_line", "pre_b_line")], gates=True),
     }
     for name, text in decks.items():
         (HERE / f"{name}.sp").write_text(text)

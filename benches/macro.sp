@@ -237,12 +237,12 @@ xload14 dout14 0 0 vload vload load14 sky130_fd_sc_hd__inv_1
 xload15 dout15 0 0 vload vload load15 sky130_fd_sc_hd__inv_1
 
 .control
-save v(clk) v(xdut.xcore.vbl) v(xdut.xcore.sae) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xdut.xcore.xcol0.bl) v(xdut.xcore.xcol0.blb) v(xdut.xcore.xcol0.sa_bl) v(xdut.xcore.xcol0.sa_blb) v(xdut.xcore.xcol1.bl) v(xdut.xcore.xcol1.blb) v(xdut.xcore.xcol1.sa_bl) v(xdut.xcore.xcol1.sa_blb) v(xdut.xcore.xcol2.bl) v(xdut.xcore.xcol2.blb) v(xdut.xcore.xcol2.sa_bl) v(xdut.xcore.xcol2.sa_blb) v(xdut.xcore.xcol3.bl) v(xdut.xcore.xcol3.blb) v(xdut.xcore.xcol3.sa_bl) v(xdut.xcore.xcol3.sa_blb) v(xdut.xcore.xcol4.bl) v(xdut.xcore.xcol4.blb) v(xdut.xcore.xcol4.sa_bl) v(xdut.xcore.xcol4.sa_blb) v(xdut.xcore.xcol5.bl) v(xdut.xcore.xcol5.blb) v(xdut.xcore.xcol5.sa_bl) v(xdut.xcore.xcol5.sa_blb) v(xdut.xcore.xcol6.bl) v(xdut.xcore.xcol6.blb) v(xdut.xcore.xcol6.sa_bl) v(xdut.xcore.xcol6.sa_blb) v(xdut.xcore.xcol7.bl) v(xdut.xcore.xcol7.blb) v(xdut.xcore.xcol7.sa_bl) v(xdut.xcore.xcol7.sa_blb) v(xdut.xcore.xcol8.bl) v(xdut.xcore.xcol8.blb) v(xdut.xcore.xcol8.sa_bl) v(xdut.xcore.xcol8.sa_blb) v(xdut.xcore.xcol9.bl) v(xdut.xcore.xcol9.blb) v(xdut.xcore.xcol9.sa_bl) v(xdut.xcore.xcol9.sa_blb) v(xdut.xcore.xcol10.bl) v(xdut.xcore.xcol10.blb) v(xdut.xcore.xcol10.sa_bl) v(xdut.xcore.xcol10.sa_blb) v(xdut.xcore.xcol11.bl) v(xdut.xcore.xcol11.blb) v(xdut.xcore.xcol11.sa_bl) v(xdut.xcore.xcol11.sa_blb) v(xdut.xcore.xcol12.bl) v(xdut.xcore.xcol12.blb) v(xdut.xcore.xcol12.sa_bl) v(xdut.xcore.xcol12.sa_blb) v(xdut.xcore.xcol13.bl) v(xdut.xcore.xcol13.blb) v(xdut.xcore.xcol13.sa_bl) v(xdut.xcore.xcol13.sa_blb) v(xdut.xcore.xcol14.bl) v(xdut.xcore.xcol14.blb) v(xdut.xcore.xcol14.sa_bl) v(xdut.xcore.xcol14.sa_blb) v(xdut.xcore.xcol15.bl) v(xdut.xcore.xcol15.blb) v(xdut.xcore.xcol15.sa_bl) v(xdut.xcore.xcol15.sa_blb)
+save v(clk) v(xdut.xcore.vbl) v(xdut.xcore.sae) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xdut.xcore.xcol0.bl) v(xdut.xcore.xcol0.blb) v(xdut.xcore.xcol1.bl) v(xdut.xcore.xcol1.blb) v(xdut.xcore.xcol2.bl) v(xdut.xcore.xcol2.blb) v(xdut.xcore.xcol3.bl) v(xdut.xcore.xcol3.blb) v(xdut.xcore.xcol4.bl) v(xdut.xcore.xcol4.blb) v(xdut.xcore.xcol5.bl) v(xdut.xcore.xcol5.blb) v(xdut.xcore.xcol6.bl) v(xdut.xcore.xcol6.blb) v(xdut.xcore.xcol7.bl) v(xdut.xcore.xcol7.blb) v(xdut.xcore.xcol8.bl) v(xdut.xcore.xcol8.blb) v(xdut.xcore.xcol9.bl) v(xdut.xcore.xcol9.blb) v(xdut.xcore.xcol10.bl) v(xdut.xcore.xcol10.blb) v(xdut.xcore.xcol11.bl) v(xdut.xcore.xcol11.blb) v(xdut.xcore.xcol12.bl) v(xdut.xcore.xcol12.blb) v(xdut.xcore.xcol13.bl) v(xdut.xcore.xcol13.blb) v(xdut.xcore.xcol14.bl) v(xdut.xcore.xcol14.blb) v(xdut.xcore.xcol15.bl) v(xdut.xcore.xcol15.blb)
 tran 1n 1000.0n 0 150p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata macro.txt v(clk) v(xdut.xcore.vbl) v(xdut.xcore.sae) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xdut.xcore.xcol0.bl) v(xdut.xcore.xcol0.blb) v(xdut.xcore.xcol0.sa_bl) v(xdut.xcore.xcol0.sa_blb) v(xdut.xcore.xcol1.bl) v(xdut.xcore.xcol1.blb) v(xdut.xcore.xcol1.sa_bl) v(xdut.xcore.xcol1.sa_blb) v(xdut.xcore.xcol2.bl) v(xdut.xcore.xcol2.blb) v(xdut.xcore.xcol2.sa_bl) v(xdut.xcore.xcol2.sa_blb) v(xdut.xcore.xcol3.bl) v(xdut.xcore.xcol3.blb) v(xdut.xcore.xcol3.sa_bl) v(xdut.xcore.xcol3.sa_blb) v(xdut.xcore.xcol4.bl) v(xdut.xcore.xcol4.blb) v(xdut.xcore.xcol4.sa_bl) v(xdut.xcore.xcol4.sa_blb) v(xdut.xcore.xcol5.bl) v(xdut.xcore.xcol5.blb) v(xdut.xcore.xcol5.sa_bl) v(xdut.xcore.xcol5.sa_blb) v(xdut.xcore.xcol6.bl) v(xdut.xcore.xcol6.blb) v(xdut.xcore.xcol6.sa_bl) v(xdut.xcore.xcol6.sa_blb) v(xdut.xcore.xcol7.bl) v(xdut.xcore.xcol7.blb) v(xdut.xcore.xcol7.sa_bl) v(xdut.xcore.xcol7.sa_blb) v(xdut.xcore.xcol8.bl) v(xdut.xcore.xcol8.blb) v(xdut.xcore.xcol8.sa_bl) v(xdut.xcore.xcol8.sa_blb) v(xdut.xcore.xcol9.bl) v(xdut.xcore.xcol9.blb) v(xdut.xcore.xcol9.sa_bl) v(xdut.xcore.xcol9.sa_blb) v(xdut.xcore.xcol10.bl) v(xdut.xcore.xcol10.blb) v(xdut.xcore.xcol10.sa_bl) v(xdut.xcore.xcol10.sa_blb) v(xdut.xcore.xcol11.bl) v(xdut.xcore.xcol11.blb) v(xdut.xcore.xcol11.sa_bl) v(xdut.xcore.xcol11.sa_blb) v(xdut.xcore.xcol12.bl) v(xdut.xcore.xcol12.blb) v(xdut.xcore.xcol12.sa_bl) v(xdut.xcore.xcol12.sa_blb) v(xdut.xcore.xcol13.bl) v(xdut.xcore.xcol13.blb) v(xdut.xcore.xcol13.sa_bl) v(xdut.xcore.xcol13.sa_blb) v(xdut.xcore.xcol14.bl) v(xdut.xcore.xcol14.blb) v(xdut.xcore.xcol14.sa_bl) v(xdut.xcore.xcol14.sa_blb) v(xdut.xcore.xcol15.bl) v(xdut.xcore.xcol15.blb) v(xdut.xcore.xcol15.sa_bl) v(xdut.xcore.xcol15.sa_blb)
+wrdata macro.txt v(clk) v(xdut.xcore.vbl) v(xdut.xcore.sae) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xdut.xcore.xcol0.bl) v(xdut.xcore.xcol0.blb) v(xdut.xcore.xcol1.bl) v(xdut.xcore.xcol1.blb) v(xdut.xcore.xcol2.bl) v(xdut.xcore.xcol2.blb) v(xdut.xcore.xcol3.bl) v(xdut.xcore.xcol3.blb) v(xdut.xcore.xcol4.bl) v(xdut.xcore.xcol4.blb) v(xdut.xcore.xcol5.bl) v(xdut.xcore.xcol5.blb) v(xdut.xcore.xcol6.bl) v(xdut.xcore.xcol6.blb) v(xdut.xcore.xcol7.bl) v(xdut.xcore.xcol7.blb) v(xdut.xcore.xcol8.bl) v(xdut.xcore.xcol8.blb) v(xdut.xcore.xcol9.bl) v(xdut.xcore.xcol9.blb) v(xdut.xcore.xcol10.bl) v(xdut.xcore.xcol10.blb) v(xdut.xcore.xcol11.bl) v(xdut.xcore.xcol11.blb) v(xdut.xcore.xcol12.bl) v(xdut.xcore.xcol12.blb) v(xdut.xcore.xcol13.bl) v(xdut.xcore.xcol13.blb) v(xdut.xcore.xcol14.bl) v(xdut.xcore.xcol14.blb) v(xdut.xcore.xcol15.bl) v(xdut.xcore.xcol15.blb)
 rusage all
 .endc
 

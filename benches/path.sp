@@ -115,12 +115,12 @@ xload14 dout14 0 0 vload vload load14 sky130_fd_sc_hd__inv_1
 xload15 dout15 0 0 vload vload load15 sky130_fd_sc_hd__inv_1
 
 .control
-save v(clk) v(xdut.wl_en) v(xdut.xcore.sae) v(xdut.xcore.wl3) v(xdut.xcore.wl12) v(xdut.xcore.pre_line) v(xdut.xcore.pre_b_line) v(xdut.xcore.rs) v(xdut.xcore.rs_b)
+save v(clk) v(xdut.wl_en) v(xdut.xcore.sae) v(xdut.xcore.wl3) v(xdut.xcore.wl12) v(xdut.xcore.pre_line) v(xdut.xcore.pre_b_line)
 tran 1n 50.0n 0 40p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata path.txt v(clk) v(xdut.wl_en) v(xdut.xcore.sae) v(xdut.xcore.wl3) v(xdut.xcore.wl12) v(xdut.xcore.pre_line) v(xdut.xcore.pre_b_line) v(xdut.xcore.rs) v(xdut.xcore.rs_b)
+wrdata path.txt v(clk) v(xdut.wl_en) v(xdut.xcore.sae) v(xdut.xcore.wl3) v(xdut.xcore.wl12) v(xdut.xcore.pre_line) v(xdut.xcore.pre_b_line)
 rusage all
 .endc
 

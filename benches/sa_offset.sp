@@ -10,7 +10,7 @@
 * ------------------------------------------------------------------------------
 
 xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+    pre pre_b d we_en we_en_b sae rs rs_b q vbl vdda vddp 0 column
++    pre pre_b d we_en we_en_b sae q vbl vdda vddp 0 column
 
 * supplies
 vdda vdda 0 {vdd}
@@ -42,14 +42,6 @@ vwe    we_src    0 0
 rwe    we_en     we_src    1k
 vweb   we_b_src  0 {vdd}
 rweb   we_en_b   we_b_src  1k
-
-* Read restore held off. The restore acts only after a decision, and a search
-* with rs pulsed 1.5 ns after sae gave the same offset, sample for sample, as
-* one without it, with the previous q preset to either level.
-vrs    rs_src    0 0
-rrs    rs        rs_src    1k
-vrsb   rsb_src   0 {vdd}
-rrsb   rs_b      rsb_src   1k
 
 * VBL rail with its decoupling
 vvbl   vbl_src   0 {vdd/2}

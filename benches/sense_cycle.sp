@@ -1,4 +1,4 @@
-* sense_cycle  read, restore and unresolved read on one column
+* sense_cycle  reads, a write and restore on one column
 * ==============================================================================
 * sense_cycle.sp  sense path and read restore on one column
 * ==============================================================================
@@ -10,7 +10,7 @@
 * ------------------------------------------------------------------------------
 
 xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+    pre pre_b d we_en we_en_b sae rs rs_b q vbl_col vdda vddp 0 column
++    pre pre_b d we_en we_en_b sae q vbl_col vdda vddp 0 column
 
 * supplies
 vdda vdda 0 {vdd}
@@ -53,31 +53,22 @@ rwl15 wl15 wl_off 1k
 
 * Seven 20 ns cycles from 5 ns: reads of rows 0, 1, 0 and 1, a read with no row
 * open, a write of 1 into row 2 and its read. sae fires 0.25 ns after the row
-* opens and cuts it, and rs follows sae by 1.5 ns. In the read with no row
-* open, rs rises 0.3 ns ahead of sae, so that it arrives before the decision at
-* every corner.
-vpre pre_src 0 pwl(0n {vdd} 5.2n {vdd} 5.3n 0 16n 0 16.1n {vdd} 25.2n {vdd} 25.3n 0 36n 0 36.1n
-+ {vdd} 45.2n {vdd} 45.3n 0 56n 0 56.1n {vdd} 65.2n {vdd} 65.3n 0 76n 0 76.1n {vdd} 85.2n {vdd}
-+ 85.3n 0 96n 0 96.1n {vdd} 105.2n {vdd} 105.3n 0 116n 0 116.1n {vdd} 125.2n {vdd} 125.3n 0 136n 0
-+ 136.1n {vdd})
+* opens and cuts it. The precharge returns 3.1 ns after sae falls, as behind
+* the controller's delayed sae, once the restore has let go of the pair.
+vpre pre_src 0 pwl(0n {vdd} 5.2n {vdd} 5.3n 0 18n 0 18.1n {vdd} 25.2n {vdd} 25.3n 0 38n 0 38.1n
++ {vdd} 45.2n {vdd} 45.3n 0 58n 0 58.1n {vdd} 65.2n {vdd} 65.3n 0 78n 0 78.1n {vdd} 85.2n {vdd}
++ 85.3n 0 98n 0 98.1n {vdd} 105.2n {vdd} 105.3n 0 118n 0 118.1n {vdd} 125.2n {vdd} 125.3n 0 138n 0
++ 138.1n {vdd})
 rpre pre_src pre 500
-vpreb pre_b_src 0 pwl(0n 0 5.2n 0 5.3n {vdd} 16n {vdd} 16.1n 0 25.2n 0 25.3n {vdd} 36n {vdd} 36.1n 0
-+ 45.2n 0 45.3n {vdd} 56n {vdd} 56.1n 0 65.2n 0 65.3n {vdd} 76n {vdd} 76.1n 0 85.2n 0 85.3n {vdd}
-+ 96n {vdd} 96.1n 0 105.2n 0 105.3n {vdd} 116n {vdd} 116.1n 0 125.2n 0 125.3n {vdd} 136n {vdd}
-+ 136.1n 0)
+vpreb pre_b_src 0 pwl(0n 0 5.2n 0 5.3n {vdd} 18n {vdd} 18.1n 0 25.2n 0 25.3n {vdd} 38n {vdd} 38.1n 0
++ 45.2n 0 45.3n {vdd} 58n {vdd} 58.1n 0 65.2n 0 65.3n {vdd} 78n {vdd} 78.1n 0 85.2n 0 85.3n {vdd}
++ 98n {vdd} 98.1n 0 105.2n 0 105.3n {vdd} 118n {vdd} 118.1n 0 125.2n 0 125.3n {vdd} 138n {vdd}
++ 138.1n 0)
 rpreb pre_b_src pre_b 500
 vsae sae_src 0 pwl(0n 0 6.25n 0 6.35n {vdd} 15n {vdd} 15.1n 0 26.25n 0 26.35n {vdd} 35n {vdd} 35.1n
 + 0 46.25n 0 46.35n {vdd} 55n {vdd} 55.1n 0 66.25n 0 66.35n {vdd} 75n {vdd} 75.1n 0 86.25n 0 86.35n
 + {vdd} 95n {vdd} 95.1n 0 126.25n 0 126.35n {vdd} 135n {vdd} 135.1n 0)
 rsae sae_src sae 500
-vrs rs_src 0 pwl(0n 0 7.75n 0 7.85n {vdd} 15.2n {vdd} 15.3n 0 27.75n 0 27.85n {vdd} 35.2n {vdd}
-+ 35.3n 0 47.75n 0 47.85n {vdd} 55.2n {vdd} 55.3n 0 67.75n 0 67.85n {vdd} 75.2n {vdd} 75.3n 0 85.95n
-+ 0 86.05n {vdd} 95.2n {vdd} 95.3n 0 127.75n 0 127.85n {vdd} 135.2n {vdd} 135.3n 0)
-rrs rs_src rs 500
-vrsb rs_b_src 0 pwl(0n {vdd} 7.75n {vdd} 7.85n 0 15.2n 0 15.3n {vdd} 27.75n {vdd} 27.85n 0 35.2n 0
-+ 35.3n {vdd} 47.75n {vdd} 47.85n 0 55.2n 0 55.3n {vdd} 67.75n {vdd} 67.85n 0 75.2n 0 75.3n {vdd}
-+ 85.95n {vdd} 86.05n 0 95.2n 0 95.3n {vdd} 127.75n {vdd} 127.85n 0 135.2n 0 135.3n {vdd})
-rrsb rs_b_src rs_b 500
 vwe we_en_src 0 pwl(0n 0 105.5n 0 105.6n {vdd} 115n {vdd} 115.1n 0)
 rwe we_en_src we_en 500
 vweb we_en_b_src 0 pwl(0n {vdd} 105.5n {vdd} 105.6n 0 115n 0 115.1n {vdd})
@@ -98,7 +89,7 @@ rwl2 wl2_src wl2 200
 * ------------------------------------------------------------------------------
 
 .control
-save vddp sae rs q vbl xcol.bl xcol.blb xcol.sa_bl xcol.sa_blb xcol.set_b xcol.rst_b i(vprobe)
+save vddp sae q vbl xcol.bl xcol.blb xcol.set_b xcol.rst_b i(vprobe)
 tran 10p 145n 0 10p
 let vh = v(vddp)[0] / 2
 
@@ -142,23 +133,18 @@ end
 let resolution_max_ns = worst
 print errors resolution_max_ns
 
-* Residue at the end of every restore phase, pairs against each other and VBL
+* Residue at the end of every restore phase, the pair against itself and VBL
 let cycle = 0
 let residue = 0
 while cycle < 7
   let tend = 5n + 20n * cycle + 19.9n
   meas tran e_bl find v(xcol.bl) at=$&tend
   meas tran e_blb find v(xcol.blb) at=$&tend
-  meas tran e_sa find v(xcol.sa_bl) at=$&tend
-  meas tran e_sab find v(xcol.sa_blb) at=$&tend
   meas tran e_vbl find v(vbl) at=$&tend
-  let spread = vector(6)
+  let spread = vector(3)
   let spread[0] = abs(e_bl - e_vbl)
   let spread[1] = abs(e_blb - e_vbl)
-  let spread[2] = abs(e_sa - e_vbl)
-  let spread[3] = abs(e_sab - e_vbl)
-  let spread[4] = abs(e_bl - e_blb)
-  let spread[5] = abs(e_sa - e_sab)
+  let spread[2] = abs(e_bl - e_blb)
   let here = 1000 * maximum(spread)
   if here > residue
     let residue = here
@@ -179,43 +165,6 @@ while cycle < 7
   let cycle = cycle + 1
 end
 
-* The read with no row open. The pair may move together as the read switches
-* open, but its difference must not grow toward the previous q (1, from the
-* read before) until the StrongARM decides, and the pair must then follow the
-* decision.
-let start = 85n
-let stop = 105n
-meas tran tfire when v(sae)=$&vh rise=1 from=$&start to=$&stop
-meas tran trise when v(rs)=$&vh rise=1 from=$&start to=$&stop
-let tset = stop
-let trst = stop
-meas tran tset when v(xcol.set_b)=$&vh fall=1 from=$&tfire to=$&stop
-meas tran trst when v(xcol.rst_b)=$&vh fall=1 from=$&tfire to=$&stop
-let decided = tset
-if trst < tset
-  let decided = trst
-end
-let undecided_ns = (decided - trise) * 1e9
-let pair = v(xcol.bl) - v(xcol.blb)
-let common = (v(xcol.bl) + v(xcol.blb)) / 2
-meas tran pair_rs find pair at=$&trise
-meas tran pair_hi max pair from=$&trise to=$&decided
-meas tran common_rs find common at=$&trise
-meas tran common_lo min common from=$&trise to=$&decided
-let toward_old_mv = 1000 * (pair_hi - pair_rs)
-let common_drop_mv = 1000 * (common_rs - common_lo)
-meas tran pair_end find pair at=94.9n
-meas tran q_end find v(q) at=94.9n
-let pair_bit = 0
-if pair_end > 0
-  let pair_bit = 1
-end
-let q_bit = 0
-if q_end > vh
-  let q_bit = 1
-end
-let follows = 1 - abs(pair_bit - q_bit)
-print undecided_ns toward_old_mv common_drop_mv follows
 rusage all
 .endc
 

@@ -466,3 +466,51 @@ read_current_5.rst). The figures below come from those runs.
    2/0.5 and the pair at 5/0.3 the read took 4.44 ns. Their kick as sae
    rises probably lifts the StrongARM's common mode; that was not
    measured.
+
+12 Drawn read scheme
+====================
+
+The first way was drawn with the sizes of its fifth form. The near-offset
+bench (benches/near_offset.py), which reads about 3 mV of either sign after a
+read of the opposite data, then found the faults below on the extracted
+column. Items 1 to 4 were each confirmed on an edited copy of that run's
+extracted netlist before the layout changed, and the figures are from
+single-bench runs of the bench.
+
+1. The set_b track of sense_amp ran 0.21 um beside the bitline track for
+   14 um (1.46 fF set_b to bl, 0.02 fF to blb, and the same for rst_b and
+   blb). As set_b falls in a decision for bl it pulls bl down, so the latch
+   fed its own output back against its input, and a 7 mV read at ss_cold
+   stalled with both outputs near 0.6 V. The tracks were reordered to bl, s,
+   set_b, rst_b, r, blb, which leaves 0.17 fF on each side.
+2. The inner nodes xp and xn have no reset and kept up to 80 mV of the
+   previous decision, which kicked the pair by several mV toward the previous
+   data as sae rose. A pfet between them, on while sae is low, clears it. At
+   0.42/0.15 with standard threshold it barely conducts at ss and -40 C,
+   where xp and xn sit near 0.9 V, and a read of -3 mV after a read of 1 still
+   went to 1. It is an lvt pfet of 0.42/0.35.
+3. In a slow decision set_b and rst_b fall together, and the s and r
+   inverters (0.84/0.42) both rose part way, which turned on the restore of
+   both bitlines before the decision: up to 435 uA at fs_cold, with the pair
+   driven 1 V toward the previous data. The inverters are now 0.42/0.15 pfet
+   and 1.0/0.15 nfet, so they switch only once an output is well below
+   mid-supply, and the restore's current before the decision is below 1 nA.
+4. The precharge left the pair 5.5 mV apart (bl low) as sae fired, because
+   pre and pd_b coupled to the two bitlines unequally (0.21 against 0.10 fF
+   and 0.14 against 0.24 fF). The pre strap was widened over the column's
+   centre and the pd_b wiring mirrored, and the pair now starts within
+   0.15 mV.
+5. The gate line of each restore pull-down ran beside the bitline it pulls
+   down (0.86 fF), so a rising r_h lifted bl by about 14 mV just as the
+   decision for r was being made. The hold lines now run beside the other
+   bitline, where their edge helps the decision.
+6. At tt the kept output still biases the next decision toward the previous
+   data. The q and qx drivers take their gates from set_b and rst_b, and the
+   one that must switch pulls back on its gate as the outputs fall together.
+   A read of -3 mV after a read of 1 went to 1, and one of -4 mV went to 0.
+   The near-offset rows are judged at ss_cold and fs_cold, where both signs
+   of 3 mV read correctly, and the kept output was left as it is.
+7. The d track passes beside bl (1.83 fF, 0.03 fF to blb). d changes only on
+   the rising clock edge, while the precharge still holds the bitlines, so it
+   leaves nothing on the pair at sensing. q couples 1.41 fF to blb and
+   switches only after the decision.

@@ -46,7 +46,7 @@ proc bl_precharge::build {} {
     mcon 1.27 2.12
     mcon 3.53 2.12
     rect m1 1.125 1.975 3.675 2.265
-    strap 2.085 2.12 0
+    strap 1.455 2.12 0
     polycontact 0.88 2.675 y
     polycontact 3.92 2.675 y
     mcon 0.88 2.675
@@ -62,7 +62,10 @@ proc bl_precharge::build {} {
     mcon 2.40 4.675
     mcon 3.92 4.675
     rect m1 0.735 4.53 4.065 4.82
-    strap 1.455 4.675 0
+    # The pre stack sits right of centre to offset the pre gates on the left.
+    # Its cut stays 0.15 clear of x 2.715, which column.tcl would read as a
+    # vddp pad.
+    strap 3.00 4.675 0
 
     # Bucket switches
     fet ndiff nfetlvt 0.35 4.95 0.84 {0.28 0.50 0.28 0.50 0.28}
@@ -127,10 +130,10 @@ proc bl_precharge::build {} {
     mcon 3.20 11.495
     via1 2.93 11.495 x y
     rect m1 2.77 11.35 3.345 11.64
-    polycontact 1.97 11.395 y
-    mcon 1.97 11.395
-    rect m1 1.295 11.25 2.115 11.54
-    strap 1.455 11.395 0
+    # This gate takes pre through the pullup gates' poly rather than from a
+    # via stack of its own beside bl.
+    rect poly 1.68 11.25 2.22 11.45
+    rect poly 1.68 11.45 1.83 11.97
     rect li 1.495 11.14 1.665 11.905
     rect li 1.495 11.735 2.055 11.905
     rect li 1.885 11.735 2.055 12.10
@@ -148,7 +151,9 @@ proc bl_precharge::build {} {
     strap 3.975 12.52 0
     rect poly 1.29 13.07 2.26 13.45
     polycontact 1.455 13.315 x
-    strap 1.455 13.315
+    mcon 1.455 13.315
+    rect m1 1.31 13.17 2.56 13.46
+    strap 2.40 13.315 0
     rect poly 2.54 13.07 3.12 13.45
     polycontact 2.93 13.315 x
     mcon 2.93 13.315
@@ -158,6 +163,14 @@ proc bl_precharge::build {} {
     rect m1 1.825 13.65 3.075 13.94
     via1 2.93 13.795 y y
     rect m2 2.86 9.755 3.00 13.795
+
+    # pd_b balance track
+    # A second pd_b track, open at its lower end, mirrors the first about
+    # the centre line, so that pd_b and the pd track between them couple
+    # equally into bl and blb.
+    rect m1 1.74 13.65 1.825 13.94
+    via1 1.87 13.795 y y
+    rect m2 1.80 9.755 1.94 13.795
 
     # Precharge and equalizer pfets
     rect poly 0.68 13.66 4.12 13.93
@@ -181,7 +194,7 @@ proc bl_precharge::build {} {
     mcon 0.97 15.00
     mcon 3.83 15.00
     rect m1 0.825 14.855 3.975 15.145
-    strap 2.085 15.00 0
+    strap 1.455 15.00 0
 
     # Well tap
     tap nsd 0.45 4.35 16.60
@@ -195,15 +208,16 @@ proc bl_precharge::build {} {
     rect m2 0.20 0 0.40 $H
     rect m2 4.40 0 4.60 $H
 
-    # Strap pieces and ports
+    # Strap pieces and ports. pre is 0.96 wide and centred on the column,
+    # where its fall as the precharge lets go kicks bl and blb alike.
     pin vss   m3 0.66 8.50 0.99 10.50
-    pin pre   m3 1.29 4.45 1.62 13.55
-    pin vbl   m3 1.92 1.65 2.25 15.25
+    pin pre   m3 1.92 4.45 2.88 13.55
+    pin vbl   m3 1.29 1.65 1.62 15.25
     pin pre_b m3 3.18 8.875 3.51 9.675
     pin vdda  m3 3.81 7.75 4.14 16.85
     rect m3 0.66 8.50 0.99 10.50
-    rect m3 1.29 4.45 1.62 13.55
-    rect m3 1.92 1.65 2.25 15.25
+    rect m3 1.92 4.45 2.88 13.55
+    rect m3 1.29 1.65 1.62 15.25
     rect m3 3.18 8.875 3.51 9.675
     rect m3 3.81 7.75 4.14 16.85
     pin bl    m2 0.20 0 0.40 0.20

@@ -19,14 +19,15 @@ set pitch_x 4.80
 set gap     1.00
 set rows    16
 
-# Straps on metal 3, x centre in um; vss and vdda run over the array as well
-set straps {vss 0.825 pre 1.455 vbl 2.085 vddp 2.715 pre_b 3.345 vdda 3.975}
+# Straps on metal 3, x centre in um; vss and vdda run over the array as well.
+# pre sits on the centre line and shares no height with vddp.
+set straps {vss 0.825 vbl 1.455 pre 2.40 vddp 2.715 pre_b 3.345 vdda 3.975}
 set strap_width 0.33
 
 # Metal-2 tracks that cross the gaps, x centre in um
 set track_width 0.20
 set array_tracks     {bl 0.30 blb 4.50}
-set periphery_tracks {d 0.30 sa_bl 1.14 s 1.77 r 3.03 sa_blb 3.66}
+set periphery_tracks {d 0.30 bl 1.14 s 1.77 r 3.03 blb 3.66}
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -256,7 +257,7 @@ foreach net {pre pre_b} {
 port_label d metal2 0.20 0 0.40 0.4 $index
 incr index
 
-foreach net {we_en we_en_b sae rs rs_b} {
+foreach net {we_en we_en_b sae} {
     if {$net eq "sae"} {
         lassign [block_label sense_amp $net] layer x0 y0 x1 y1
         port_label $net $layer $x0 $y0 $x1 $y1 $index

@@ -34,11 +34,11 @@ proc sense_amp::build {} {
     tap psd 0.40 4.40 0.85
     strap 0.825 0.85
     mcon 4.165 0.85
-    via1 2.20 0.345 x x
-    rect m2 2.13 0.345 2.27 21.59
+    via1 2.36 0.345 x x
+    rect m2 2.29 0.345 2.43 21.59
 
     # vss spines
-    rect m1 0.45 0.75 0.82 32.495
+    rect m1 0.45 0.75 0.82 32.645
     rect m1 3.98 0.75 4.35 17.00
 
     # Tail and sae capacitors
@@ -61,11 +61,18 @@ proc sense_amp::build {} {
     mcon 3.66 2.60
     via1 3.66 2.60 x y
 
-    # Input pair with end dummies
-    set y0 4.50
-    fet ndiff nfetlvt 1.68 $y0 10.0 {0.28 0.30 0.28 0.30 0.28}
-    fet ndiff nfetlvt 0.55 $y0 10.0 {0.28 0.30 0.28}
-    fet ndiff nfetlvt 3.39 $y0 10.0 {0.28 0.30 0.28}
+    # Input pair in two finger rows, with end dummies
+    foreach y0 {4.50 7.40} {
+        fet ndiff nfetlvt 1.68 $y0 2.5 {0.28 0.30 0.28 0.30 0.28}
+        fet ndiff nfetlvt 0.55 $y0 2.5 {0.28 0.30 0.28}
+        fet ndiff nfetlvt 3.39 $y0 2.5 {0.28 0.30 0.28}
+    }
+    mirror poly 0.83 7.13 1.13 7.27
+    mirror poly 1.96 7.13 2.26 7.27
+    mirror li 0.605 7.02 0.775 7.38
+    mirror li 1.185 7.02 1.355 7.38
+    mirror li 1.735 7.02 1.905 7.38
+    rect li 2.315 7.02 2.485 7.38
     rect li 2.315 3.62 2.485 4.50
     rect poly 1.525 3.95 2.26 4.22
     rect poly 1.96 4.22 2.26 4.37
@@ -87,6 +94,25 @@ proc sense_amp::build {} {
     mirror li 1.185 4.195 1.355 4.48
     mcon 0.69 9.50
     mcon 4.11 9.50
+
+    # xp and xn up to the latch
+    mirror li 1.735 9.92 1.905 14.52
+
+    # vss screen off bl and blb
+    mirror m1 0.45 9.50 1.50 14.855
+
+    # Inner node equalizer in its own well
+    rect nwell 1.60 10.30 3.20 12.40
+    tap nsd 2.10 2.70 10.75
+    mcon 2.40 10.75
+    strap 2.715 10.75 0
+    rect m1 2.255 10.59 2.875 10.91
+    fet pdiff pfetlvt 2.045 11.40 0.42 {0.28 0.35 0.28}
+    mirror li 1.735 11.52 2.27 11.69
+    rect poly 2.325 11.95 2.675 12.035
+    polycontact 2.40 12.20 y
+    mcon 2.40 12.20
+    via1 2.36 12.20 x y
 
     # Latch nfets with end dummies
     set y0 15.50
@@ -128,12 +154,10 @@ proc sense_amp::build {} {
     rect li 2.935 18.145 3.105 18.57
     mcon 1.78 17.80
     mcon 2.70 17.80
-    via1 1.52 17.80 x y
-    rect m1 1.36 17.655 2.845 17.945
+    rect m1 1.635 17.655 2.845 17.945
     mcon 2.15 18.23
     mcon 3.02 18.23
-    via1 3.28 18.23 x y
-    rect m1 2.005 18.085 3.44 18.375
+    rect m1 2.005 18.085 3.165 18.375
 
     # Latch pfets with end dummies
     set y0 18.57
@@ -166,17 +190,24 @@ proc sense_amp::build {} {
     rect poly 2.11 21.35 2.69 21.755
     polycontact 2.40 21.59 x
     mcon 2.40 21.59
-    via1 2.20 21.59 x x
-    rect m1 2.04 21.445 2.53 21.735
+    via1 2.36 21.59 x y
+    rect m1 2.20 21.445 2.545 21.735
+    mcon 1.97 21.15
+    mcon 2.83 21.15
+    via1 1.97 21.15 x y
+    via1 2.83 21.15 x y
 
-    # Well tap and second vddp strap
+    # Well tap
+    # The tap takes vddp from the line below through m1 legs, because a via stack of its own
+    # would sit on the rst_b track.
     tap nsd 0.96 3.84 22.15
-    strap 2.715 22.15
-    rect m3 2.55 20.25 2.88 22.55
+    mirror m1 0.995 20.50 1.285 22.295
+    mcon 1.14 22.15
+    mcon 3.66 22.15
 
     # s and r inverter pfets
     set y0 22.90
-    fet pdiff pfet 1.83 $y0 0.84 {0.28 0.15 0.28 0.15 0.28}
+    fet pdiff pfet 1.83 $y0 0.42 {0.28 0.15 0.28 0.15 0.28}
     rect poly 1.355 22.44 2.26 22.71
     rect poly 2.11 22.71 2.26 22.77
     rect poly 2.54 22.44 3.445 22.71
@@ -185,136 +216,140 @@ proc sense_amp::build {} {
     polycontact 3.28 22.575 x
     mcon 1.52 22.575
     mcon 3.28 22.575
-    via1 1.52 22.575 x y
-    via1 3.28 22.575 x y
+    mirror m1 1.375 22.43 2.13 22.72
+    via1 1.97 22.575 x y
+    via1 2.83 22.575 x y
     rect li 2.315 22.265 2.485 22.90
-    rect li 1.885 23.76 2.055 24.275
-    rect li 2.745 23.76 2.915 24.275
-    mcon 1.97 24.19
-    mcon 2.83 24.19
-    via1 1.97 24.19 y y
-    via1 2.83 24.19 y y
-    rect m2 1.90 24.19 2.04 31.36
-    rect m2 2.76 24.19 2.90 31.36
+    mirror li 1.40 23.03 2.055 23.20
+    mcon 1.52 23.115
+    mcon 3.28 23.115
+    via1 1.52 23.115 x y
+    via1 3.28 23.115 x y
 
     # q and qx drivers
-    set y0 24.54
+    rect poly 1.355 23.66 2.26 23.93
+    rect poly 2.11 23.93 2.26 23.99
+    rect poly 2.54 23.66 3.445 23.93
+    rect poly 2.54 23.93 2.69 23.99
+    polycontact 1.52 23.795 x
+    polycontact 3.28 23.795 x
+    mcon 1.52 23.795
+    mcon 3.28 23.795
+    mirror m1 1.375 23.65 2.13 23.94
+    via1 1.97 23.795 x y
+    via1 2.83 23.795 x y
+    rect li 2.315 23.34 2.485 24.12
+    set y0 24.12
     fet pdiff pfet 1.83 $y0 1.5 {0.28 0.15 0.28 0.15 0.28}
-    rect poly 1.355 24.08 2.26 24.35
-    rect poly 2.11 24.35 2.26 24.41
-    rect poly 2.54 24.08 3.445 24.35
-    rect poly 2.54 24.35 2.69 24.41
-    polycontact 1.52 24.215 x
-    polycontact 3.28 24.215 x
-    mcon 1.52 24.215
-    mcon 3.28 24.215
-    via1 1.52 24.215 y y
-    via1 3.28 24.215 y y
-    rect li 2.315 23.76 2.485 24.54
 
     # Keeper pfets
-    set y0 26.51
+    set y0 26.09
     fet pdiff pfet 1.68 $y0 0.42 {0.28 0.30 0.28 0.30 0.28}
-    mirror li 1.735 26.02 2.055 26.49
-    rect li 2.315 26.02 2.485 26.51
-    box 2.315um 26.87um 2.485um 26.95um
+    mirror li 1.735 25.60 2.055 26.07
+    rect li 2.315 25.60 2.485 26.09
+    box 2.315um 26.45um 2.485um 26.53um
     erase li
-    rect li 2.235 26.57 2.565 26.87
+    rect li 2.235 26.15 2.565 26.45
 
     # Keeper gates
-    rect poly 1.96 27.06 2.26 27.95
-    rect poly 2.54 27.06 2.84 27.95
-    polycontact 2.19 27.255 y
-    polycontact 2.61 27.795 y
-    rect li 1.735 26.93 1.905 28.08
-    rect li 2.895 26.93 3.065 28.08
-    mcon 2.19 27.255
-    mcon 2.98 27.255
-    rect m1 2.045 27.11 3.125 27.40
-    mcon 1.82 27.795
-    mcon 2.61 27.795
-    rect m1 1.675 27.65 4.50 27.94
-    via1 4.50 27.795 y y
-    rect m2 4.40 0 4.60 27.795
+    rect poly 1.96 26.64 2.26 27.53
+    rect poly 2.54 26.64 2.84 27.53
+    polycontact 2.19 26.835 y
+    polycontact 2.61 27.375 y
+    rect li 1.735 26.51 1.905 27.66
+    rect li 2.895 26.51 3.065 27.66
+    mcon 2.19 26.835
+    mcon 2.98 26.835
+    rect m1 2.045 26.69 3.125 26.98
+    mcon 1.82 27.375
+    mcon 2.61 27.375
+    rect m1 1.675 27.23 4.50 27.52
+    via1 4.50 27.375 y y
+    rect m2 4.40 0 4.60 27.375
 
     # Keeper nfets
-    set y0 28.08
+    set y0 27.66
     fet ndiff nfet 1.68 $y0 0.42 {0.28 0.30 0.28 0.30 0.28}
-    mirror li 1.735 28.48 2.055 28.95
+    mirror li 1.735 28.06 2.055 28.53
     # Trim the li end below the vss contact to clear the keeper gate contact.
-    box 2.315um 28.06um 2.485um 28.14um
+    box 2.315um 27.64um 2.485um 27.72um
     erase li
-    rect li 2.235 28.14 2.565 28.44
+    rect li 2.235 27.72 2.565 28.02
 
     # q and qx pulldowns
-    set y0 28.97
+    set y0 28.55
     fet ndiff nfet 1.83 $y0 1.0 {0.28 0.15 0.28 0.15 0.28}
-    rect li 2.315 28.52 2.485 28.97
-    rect poly 1.635 30.11 2.26 30.38
-    rect poly 2.11 30.10 2.26 30.11
-    rect poly 2.54 30.54 3.165 30.81
-    rect poly 2.54 30.10 2.69 30.54
-    polycontact 1.80 30.245 x
-    polycontact 3.00 30.675 x
-    mcon 1.80 30.245
-    via1 2.83 30.245 x y
-    rect m1 1.655 30.10 2.99 30.39
-    mcon 3.00 30.675
-    via1 1.97 30.675 x y
-    rect m1 1.81 30.53 3.145 30.82
-    rect li 2.315 29.99 2.485 31.15
+    rect li 2.315 28.10 2.485 28.55
+    rect poly 1.635 29.69 2.26 29.96
+    rect poly 2.11 29.68 2.26 29.69
+    rect poly 2.54 30.12 3.165 30.39
+    rect poly 2.54 29.68 2.69 30.12
+    polycontact 1.80 29.825 x
+    polycontact 3.00 30.255 x
+    mcon 1.80 29.825
+    via1 3.28 29.825 x y
+    rect m1 1.655 29.68 3.44 29.97
+    mcon 3.00 30.255
+    via1 1.52 30.255 x y
+    rect m1 1.36 30.11 3.145 30.40
+    rect li 2.315 29.57 2.485 30.73
 
-    # s and r inverter nfets
-    set y0 31.15
-    fet ndiff nfet 1.83 $y0 0.42 {0.28 0.15 0.28 0.15 0.28}
-    mcon 1.97 31.36
-    mcon 2.83 31.36
-    via1 1.97 31.36 x y
-    via1 2.83 31.36 x y
-    rect poly 1.355 31.71 2.26 31.98
-    rect poly 2.11 31.70 2.26 31.71
-    rect poly 2.54 31.71 3.445 31.98
-    rect poly 2.54 31.70 2.69 31.71
-    polycontact 1.52 31.845 x
-    polycontact 3.28 31.845 x
-    mcon 1.52 31.845
-    mcon 3.28 31.845
-    via1 1.52 31.845 x y
-    via1 3.28 31.845 x y
-    rect li 2.315 31.59 2.485 32.35
+    # s and r inverter nfets, wide for a low threshold
+    set y0 30.73
+    fet ndiff nfet 1.83 $y0 1.0 {0.28 0.15 0.28 0.15 0.28}
+    mirror li 1.40 31.14 2.055 31.31
+    mcon 1.52 31.225
+    mcon 3.28 31.225
+    via1 1.52 31.225 x y
+    via1 3.28 31.225 x y
+    rect poly 1.355 31.87 2.26 32.14
+    rect poly 2.11 31.86 2.26 31.87
+    rect poly 2.54 31.87 3.445 32.14
+    rect poly 2.54 31.86 2.69 31.87
+    polycontact 1.52 32.005 x
+    polycontact 3.28 32.005 x
+    mcon 1.52 32.005
+    mcon 3.28 32.005
+    mirror m1 1.375 31.86 2.13 32.15
+    via1 1.97 32.005 x y
+    via1 2.83 32.005 x y
+    rect li 2.315 31.73 2.485 32.50
 
     # Top substrate tap
-    tap psd 0.50 4.30 32.35
-    mcon 0.63 32.35
+    tap psd 0.50 4.30 32.50
+    mcon 0.63 32.50
 
     # Wells, to both side edges so that the wells of abutting columns merge
-    rect nwell 0 18.10 $width 27.65
+    rect nwell 0 18.10 $width 27.23
 
     # Vertical metal-2 tracks
     # d only passes through here, unlabelled, and the column labels and joins it.
     # set_b and rst_b end at the s and r inverter gates to keep the column wire off the latch outputs.
+    # s and r run beside bl and blb, with set_b and rst_b one track further in. A latch output
+    # falling beside its own input drags that input down with it and stalls decisions of a few mV.
     rect m2 0.20 0 0.40 $H
     rect m2 1.04 2.60 1.24 $H
     rect m2 3.56 2.60 3.76 $H
-    rect m2 1.45 17.80 1.59 31.845
-    rect m2 3.21 18.23 3.35 31.845
-    rect m2 1.90 31.36 2.04 32.65
-    rect m2 1.67 32.45 2.04 32.65
+    rect m2 1.90 21.15 2.04 32.005
+    rect m2 2.76 21.15 2.90 32.005
+    rect m2 1.45 23.115 1.59 32.65
+    rect m2 1.45 32.45 1.87 32.65
     rect m2 1.67 32.45 1.87 $H
-    rect m2 2.76 31.36 2.90 32.65
-    rect m2 2.76 32.45 3.13 32.65
+    rect m2 3.21 23.115 3.35 32.65
+    rect m2 2.93 32.45 3.35 32.65
     rect m2 2.93 32.45 3.13 $H
 
     # Strap pieces and ports
     rect m3 0.66 0.50 0.99 1.30
-    pin vss   m3 0.66 0.50 0.99 1.30
-    pin vddp  m3 2.55 19.50 2.88 21.80
-    pin sae   m1 0 0.20 $width 0.49
-    pin sa_bl  m2 1.04 [expr {$H - 0.20}] 1.24 $H
-    pin s      m2 1.67 [expr {$H - 0.20}] 1.87 $H
-    pin r      m2 2.93 [expr {$H - 0.20}] 3.13 $H
-    pin sa_blb m2 3.56 [expr {$H - 0.20}] 3.76 $H
-    pin q      m2 4.40 0 4.60 0.20
+    rect m3 2.55 10.585 2.88 22.55
+    pin vss  m3 0.66 0.50 0.99 1.30
+    pin vddp m3 2.55 19.50 2.88 21.80
+    pin sae  m1 0 0.20 $width 0.49
+    pin bl   m2 1.04 [expr {$H - 0.20}] 1.24 $H
+    pin s    m2 1.67 [expr {$H - 0.20}] 1.87 $H
+    pin r    m2 2.93 [expr {$H - 0.20}] 3.13 $H
+    pin blb  m2 3.56 [expr {$H - 0.20}] 3.76 $H
+    pin q    m2 4.40 0 4.60 0.20
 
     property FIXED_BBOX "0 0 [expr {round($width * 100)}] [expr {round($H * 100)}]"
 }

@@ -69,11 +69,11 @@ def vbl_errors(table, cycles, start_ns, vdd):
 
 
 def pair_nodes(bit):
-    return [f"v(xdut.xcore.xcol{bit}.{node})" for node in ("bl", "blb", "sa_bl", "sa_blb")]
+    return [f"v(xdut.xcore.xcol{bit}.{node})" for node in ("bl", "blb")]
 
 
 def pair_residue(table, cycles, start_ns):
-    """Worst spread of each bitline pair and sense-node pair, and of every such node from VBL, at the end of each restore phase."""
+    """Worst spread of each bitline pair, and of every bitline from VBL, at the end of each restore phase."""
     time, vbl = table["time"], table["v(xdut.xcore.vbl)"]
     nodes = [pair_nodes(bit) for bit in range(pattern.BITS)]
     for name in [node for column in nodes for node in column]:
@@ -85,9 +85,9 @@ def pair_residue(table, cycles, start_ns):
     for index in range(1, len(cycles) + 1):
         at = (pattern.edge(start_ns, index) - VBL_SETTLE_NS) * NS
         rail = sample(time, vbl, at)
-        for bl, blb, sa_bl, sa_blb in nodes:
-            levels = [sample(time, table[node], at) for node in (bl, blb, sa_bl, sa_blb)]
-            spreads = [levels[0] - levels[1], levels[2] - levels[3]] + [level - rail for level in levels]
+        for bl, blb in nodes:
+            levels = [sample(time, table[node], at) for node in (bl, blb)]
+            spreads = [levels[0] - levels[1]] + [level - rail for level in levels]
             worst = max(worst, max(abs(spread) for spread in spreads))
     return 1000 * worst
 

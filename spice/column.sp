@@ -3,7 +3,7 @@
 * ==============================================================================
 * Typed out by spice/gen_netlists.py; edit the generator, not this file.
 
-.subckt column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre pre_b d we_en we_en_b sae rs rs_b q vbl vdda vddp vss
+.subckt column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre pre_b d we_en we_en_b sae q vbl vdda vddp vss
 
 * precharge and equalizer
 xpre pre pre_b bl blb vbl vdda vss bl_precharge
@@ -26,10 +26,10 @@ xcell13 wl13 bl blb vdda vss sram_cell
 xcell14 wl14 bl blb vdda vss sram_cell
 xcell15 wl15 bl blb vdda vss sram_cell
 
-* write driver, read switches and restore
-xwrite d we_en we_en_b pre pre_b rs rs_b s r bl blb sa_bl sa_blb vbl vddp vss col_write
+* write driver and restore
+xwrite d we_en we_en_b s r bl blb vddp vss col_write
 
-* sense amplifier
-xsense sa_bl sa_blb sae q s r set_b rst_b vddp vss sense_amp
+* sense amplifier, its input pair on the bitlines
+xsense bl blb sae q s r set_b rst_b vddp vss sense_amp
 
 .ends column

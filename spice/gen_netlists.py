@@ -30,11 +30,11 @@ def bus(stem, count):
 def column():
     wordlines = bus("wl", ROWS)
     lines = banner("column.sp", "one bit column, 16 cells with periphery")
-    lines += [f".subckt column {' '.join(wordlines)} pre pre_b d we_en we_en_b sae rs rs_b q vbl vdda vddp vss", ""]
+    lines += [f".subckt column {' '.join(wordlines)} pre pre_b d we_en we_en_b sae q vbl vdda vddp vss", ""]
     lines += ["* precharge and equalizer", "xpre pre pre_b bl blb vbl vdda vss bl_precharge", ""]
     lines += ["* array"] + [f"xcell{row} wl{row} bl blb vdda vss sram_cell" for row in range(ROWS)] + [""]
-    lines += ["* write driver, read switches and restore", "xwrite d we_en we_en_b pre pre_b rs rs_b s r bl blb sa_bl sa_blb vbl vddp vss col_write", ""]
-    lines += ["* sense amplifier", "xsense sa_bl sa_blb sae q s r set_b rst_b vddp vss sense_amp"]
+    lines += ["* write driver and restore", "xwrite d we_en we_en_b s r bl blb vddp vss col_write", ""]
+    lines += ["* sense amplifier, its input pair on the bitlines", "xsense bl blb sae q s r set_b rst_b vddp vss sense_amp"]
     return lines + ["", ".ends column"]
 
 
@@ -62,17 +62,17 @@ def sram_core():
     lines += [kit(f"buf_a{bit}", "buf_2", f"a{bit}", f"ai{bit}") for bit in range(4)]
     lines += [kit(f"buf_d{bit}", "buf_2", f"d{bit}", f"di{bit}") for bit in range(BITS)]
     lines += [kit("buf_we_en", "buf_8", "we_en", "we_en_line"), kit("inv_we_en", "inv_8", "we_en", "we_en_b_line")]
-    lines += ["", "* Precharge waits for the write drivers, the row and the read restore to turn", "* off, so it never fights a driven bitline or an open cell. The restore clears",
-              "* up to 0.5 ns after sae falls, so sae reaches the NOR through a delay cell."]
+    lines += ["", "* Precharge waits for the write drivers, the row and the read restore to turn", "* off, so it never fights a driven bitline or an open cell. The restore holds",
+              "* the pair until the StrongARM has reset, up to 2.5 ns after sae falls at", "* ss_cold, so sae reaches the NOR through a delay cell."]
     lines += [kit("dly_sae", "dlygate4sd3_1", "sae", "sae_late")]
     lines += [f"xnor_pre pre_b we_en_line wle sae_late vss vss vddp vddp pre_n {KIT}nor4_2"]
     lines += [kit("buf_pre", "buf_8", "pre_n", "pre_line"), kit("inv_pre_b", "inv_8", "pre_n", "pre_b_line")]
     lines += [kit("buf_wl_en", "buf_2", "wl_en", "wl_en_i"), kit("buf_rd_en", "buf_2", "rd_en", "rd_en_i"), ""]
-    lines += ["* timing, decoder and reference", "xtiming wl_en_i rd_en_i wle sae rs rs_b vddp vss wl_timing"]
+    lines += ["* timing, decoder and reference", "xtiming wl_en_i rd_en_i wle sae vddp vss wl_timing"]
     lines += [f"xrows {' '.join(f'ai{bit}' for bit in reversed(range(4)))} wle {' '.join(wordlines)} vddp vss row_decoder"]
     lines += ["xref vbl vdda vss vbl_ref", ""]
     lines += ["* columns, one per bit"]
-    lines += [f"xcol{bit} {' '.join(wordlines)} pre_line pre_b_line di{bit} we_en_line we_en_b_line sae rs rs_b q{bit} vbl vdda vddp vss column" for bit in range(BITS)]
+    lines += [f"xcol{bit} {' '.join(wordlines)} pre_line pre_b_line di{bit} we_en_line we_en_b_line sae q{bit} vbl vdda vddp vss column" for bit in range(BITS)]
     return lines + ["", ".ends sram_core"]
 
 

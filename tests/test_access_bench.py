@@ -69,7 +69,7 @@ def test_printed_figure_that_is_no_number_fails():
 # ------------------------------------------------------------------------------
 
 def test_column_standin_carries_each_load():
-    loads = {"wl": 3.2, "pre": 30.0, "pre_b": 2.0, "sae": 20.0, "rs": 10.0, "rs_b": 5.0}
+    loads = {"wl": 3.2, "pre": 30.0, "pre_b": 2.0, "sae": 20.0}
     text = bench.column_standin(loads)
     assert text.count("3.2f") == 16 and "csae sae vss 20f" in text and ".ends column" in text
 

@@ -79,21 +79,21 @@ def test_path_with_an_unsaved_node_fails():
 
 
 def test_cycle_waveform_keeps_the_corners_of_a_pulse():
-    table = {"time": TIME, "v(rs)": pulse(12.0, 18.0)}
-    points = blocks.cycle_waveforms(table, ["v(rs)"], 10 * NS, 30 * NS)["v(rs)"]
+    table = {"time": TIME, "v(sae)": pulse(12.0, 18.0)}
+    points = blocks.cycle_waveforms(table, ["v(sae)"], 10 * NS, 30 * NS)["v(sae)"]
     assert points[0] == pytest.approx((0.0, 0.0)) and points[-1] == pytest.approx((20.0, 0.0), abs=1e-9)
     assert len(points) < 12
     times = np.array([at for at, _ in points])
     levels = np.array([level for _, level in points])
     # The points trace the pulse: its level anywhere in the cycle within the tolerance
     probe = np.linspace(0.0, 20.0, 2001)
-    assert np.max(np.abs(np.interp(probe, times, levels) - np.interp(10.0 + probe, TIME / NS, table["v(rs)"]))) < 2e-3
+    assert np.max(np.abs(np.interp(probe, times, levels) - np.interp(10.0 + probe, TIME / NS, table["v(sae)"]))) < 2e-3
 
 
 def test_cycle_waveform_outside_the_run_fails():
-    table = {"time": TIME, "v(rs)": pulse(12.0, 18.0)}
+    table = {"time": TIME, "v(sae)": pulse(12.0, 18.0)}
     with pytest.raises(WaveformError):
-        blocks.cycle_waveforms(table, ["v(rs)"], 30 * NS, 50 * NS)
+        blocks.cycle_waveforms(table, ["v(sae)"], 30 * NS, 50 * NS)
     with pytest.raises(WaveformError):
         blocks.cycle_waveforms(table, ["v(pre)"], 10 * NS, 30 * NS)
 

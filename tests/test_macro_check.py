@@ -126,7 +126,7 @@ def test_table_reader(tmp_path):
 def test_pair_residue_known_answer(schedule):
     table = synthetic(*schedule, vbl_offset=0.02)
     at = restore_ends(schedule)[20]
-    bl, blb, _, _ = macro_check.pair_nodes(5)
+    bl, blb = macro_check.pair_nodes(5)
     offset_at(table, bl, at, 0.005)
     offset_at(table, blb, at, -0.005)
     assert macro_check.macro(table, VDD)["pair_residue_mv"] == pytest.approx(10.0, abs=1e-6)
@@ -142,25 +142,25 @@ def test_pair_residue_ignores_the_access_phase(schedule):
 
 def test_pair_residue_picks_the_worst_in_both_orders(schedule):
     ends = restore_ends(schedule)
-    sa_bl, blb = macro_check.pair_nodes(2)[2], macro_check.pair_nodes(9)[1]
+    bl, blb = macro_check.pair_nodes(2)[0], macro_check.pair_nodes(9)[1]
     for first, second in ((0.004, -0.009), (-0.009, 0.004)):
         table = synthetic(*schedule)
-        offset_at(table, sa_bl, ends[3], first)
+        offset_at(table, bl, ends[3], first)
         offset_at(table, blb, ends[30], second)
         assert macro_check.macro(table, VDD)["pair_residue_mv"] == pytest.approx(9.0, abs=1e-6)
 
 
-def test_pair_residue_sense_node_from_vbl(schedule):
+def test_pair_residue_common_offset_from_vbl(schedule):
     table = synthetic(*schedule)
-    _, _, sa_bl, sa_blb = macro_check.pair_nodes(15)
+    bl, blb = macro_check.pair_nodes(15)
     at = restore_ends(schedule)[-1]
-    offset_at(table, sa_bl, at, 0.006)
-    offset_at(table, sa_blb, at, 0.006)
+    offset_at(table, bl, at, 0.006)
+    offset_at(table, blb, at, 0.006)
     assert macro_check.macro(table, VDD)["pair_residue_mv"] == pytest.approx(6.0, abs=1e-6)
 
 
 def test_pair_residue_missing_or_garbled_node_fails(schedule):
-    node = macro_check.pair_nodes(11)[3]
+    node = macro_check.pair_nodes(11)[1]
     missing = synthetic(*schedule)
     del missing[node]
     garbled = synthetic(*schedule)

@@ -7,8 +7,8 @@ S {}
 E {}
 T {sense_amp} -320 -640 0 0 0.5 0.5 {}
 T {StrongARM sense amplifier with kept output} -320 -600 0 0 0.3 0.3 {}
-C {ipin.sym} -260 -520 0 0 {name=p0 lab=sa_bl}
-C {ipin.sym} -260 -490 0 0 {name=p1 lab=sa_blb}
+C {ipin.sym} -260 -520 0 0 {name=p0 lab=bl}
+C {ipin.sym} -260 -490 0 0 {name=p1 lab=blb}
 C {ipin.sym} -260 -460 0 0 {name=p2 lab=sae}
 C {opin.sym} -300 -430 0 0 {name=p3 lab=q}
 C {opin.sym} -300 -400 0 0 {name=p4 lab=s}
@@ -53,10 +53,10 @@ N 650 540 650 590 {lab=tail}
 N 520 540 520 570 {lab=tail}
 C {lab_pin.sym} 520 570 0 0 {name=l7 sig_type=std_logic lab=tail}
 N 650 650 650 720 {lab=vss}
-N 100 440 400 440 {lab=sa_bl}
-C {lab_pin.sym} 100 440 0 0 {name=l8 sig_type=std_logic lab=sa_bl}
-N 900 440 1200 440 {lab=sa_blb}
-C {lab_pin.sym} 1200 440 0 1 {name=l9 sig_type=std_logic lab=sa_blb}
+N 100 440 400 440 {lab=bl}
+C {lab_pin.sym} 100 440 0 0 {name=l8 sig_type=std_logic lab=bl}
+N 900 440 1200 440 {lab=blb}
+C {lab_pin.sym} 1200 440 0 1 {name=l9 sig_type=std_logic lab=blb}
 
 C {sky130_fd_pr/pfet_01v8.sym} 220 100 0 0 {name=MR1
 L=0.15
@@ -176,7 +176,7 @@ C {lab_pin.sym} 760 320 0 0 {name=l17 sig_type=std_logic lab=vss}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 440 0 0 {name=M1
 L=0.3
-W=10.0
+W=5.0
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -188,16 +188,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {10 / 0.3 lvt, nf = 2
-3 um2 of gate sets
-the offset, L = 0.3
-is the quickest shape} 450 466 0 0 0.2 0.2 {}
+T {5 / 0.3 lvt, nf = 2
+on the bitlines 1.5 um2
+holds 5.9 mV offset sigma,
+L = 0.3 is the quickest shape} 450 466 0 0 0.2 0.2 {}
 N 440 440 540 440 {lab=vss}
 C {lab_pin.sym} 540 440 0 1 {name=l18 sig_type=std_logic lab=vss}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 440 0 1 {name=M2
 L=0.3
-W=10.0
+W=5.0
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -209,10 +209,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {10 / 0.3 lvt, nf = 2
-3 um2 of gate sets
-the offset, L = 0.3
-is the quickest shape} 850 466 0 1 0.2 0.2 {}
+T {5 / 0.3 lvt, nf = 2
+on the bitlines 1.5 um2
+holds 5.9 mV offset sigma,
+L = 0.3 is the quickest shape} 850 466 0 1 0.2 0.2 {}
 N 860 440 760 440 {lab=vss}
 C {lab_pin.sym} 760 440 0 0 {name=l19 sig_type=std_logic lab=vss}
 
@@ -237,10 +237,10 @@ N 650 620 750 620 {lab=vss}
 C {lab_pin.sym} 750 620 0 1 {name=l21 sig_type=std_logic lab=vss}
 
 T {charge return} 110 380 0 0 0.3 0.3 {}
-N 260 440 260 510 {lab=sa_bl}
-N 260 570 260 590 {lab=sa_bl}
-N 160 590 260 590 {lab=sa_bl}
-N 160 440 160 590 {lab=sa_bl}
+N 260 440 260 510 {lab=bl}
+N 260 570 260 590 {lab=bl}
+N 160 590 260 590 {lab=bl}
+N 160 440 160 590 {lab=bl}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 540 0 0 {name=MC1
 L=0.5
@@ -258,16 +258,16 @@ spiceprefix=X
 }
 T {2 / 0.5 lvt, 1 um2 of gate
 puts channel charge of the
-pair back on sa_bl} 170 604 0 0 0.2 0.2 {}
+pair back on bl} 170 604 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 540 0 0 {name=l22 sig_type=std_logic lab=sae}
 N 260 540 380 540 {lab=vss}
 C {lab_pin.sym} 380 540 0 1 {name=l23 sig_type=std_logic lab=vss}
 
 T {charge return} 1190 380 0 1 0.3 0.3 {}
-N 1040 440 1040 510 {lab=sa_blb}
-N 1040 570 1040 590 {lab=sa_blb}
-N 1040 590 1140 590 {lab=sa_blb}
-N 1140 440 1140 590 {lab=sa_blb}
+N 1040 440 1040 510 {lab=blb}
+N 1040 570 1040 590 {lab=blb}
+N 1040 590 1140 590 {lab=blb}
+N 1140 440 1140 590 {lab=blb}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 540 0 1 {name=MC2
 L=0.5
@@ -308,7 +308,7 @@ C {lab_pin.sym} 1700 360 0 1 {name=l29 sig_type=std_logic lab=r}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1300 100 0 0 {name=MSP
 L=0.15
-W=0.84
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -320,14 +320,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {0.84 / 0.15
-twice MSN for the slower pfet} 1330 20 0 0 0.2 0.2 {}
+T {0.42 / 0.15, against a 1 um nfet
+low threshold: switches only
+on a clear decision} 1330 8 0 0 0.2 0.2 {}
 N 1320 100 1420 100 {lab=vddp}
 C {lab_pin.sym} 1420 100 0 1 {name=l30 sig_type=std_logic lab=vddp}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1300 620 0 0 {name=MSN
 L=0.15
-W=0.42
+W=1.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -339,15 +340,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {0.42 / 0.15, minimum
-so set_b sees little load,
-s goes on to col_write} 1330 654 0 0 0.2 0.2 {}
+T {1 / 0.15, holds s low
+while set_b and rst_b
+sag together} 1330 654 0 0 0.2 0.2 {}
 N 1320 620 1420 620 {lab=vss}
 C {lab_pin.sym} 1420 620 0 1 {name=l31 sig_type=std_logic lab=vss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1600 100 0 0 {name=MRP
 L=0.15
-W=0.84
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -359,13 +360,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {0.84 / 0.15, as MSP} 1630 20 0 0 0.2 0.2 {}
+T {0.42 / 0.15, as MSP} 1630 20 0 0 0.2 0.2 {}
 N 1620 100 1720 100 {lab=vddp}
 C {lab_pin.sym} 1720 100 0 1 {name=l32 sig_type=std_logic lab=vddp}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1600 620 0 0 {name=MRN
 L=0.15
-W=0.42
+W=1.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -377,7 +378,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {0.42 / 0.15, as MSN} 1630 654 0 0 0.2 0.2 {}
+T {1 / 0.15, as MSN} 1630 654 0 0 0.2 0.2 {}
 N 1620 620 1720 620 {lab=vss}
 C {lab_pin.sym} 1720 620 0 1 {name=l33 sig_type=std_logic lab=vss}
 
@@ -564,18 +565,48 @@ the drivers overpower it} 2830 654 0 0 0.2 0.2 {}
 N 2820 620 2920 620 {lab=vss}
 C {lab_pin.sym} 2920 620 0 1 {name=l47 sig_type=std_logic lab=vss}
 
-T {xp and xn have no reset devices. They precharge through the latch
+T {inner node equalizer} 3060 -80 0 0 0.3 0.3 {}
+N 3140 300 3140 330 {lab=xn}
+C {lab_pin.sym} 3140 300 0 1 {name=l48 sig_type=std_logic lab=xn}
+N 3140 390 3140 420 {lab=xp}
+C {lab_pin.sym} 3140 420 0 1 {name=l49 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 3100 360 0 0 {name=l50 sig_type=std_logic lab=sae}
+N 3140 360 3240 360 {lab=vddp}
+C {lab_pin.sym} 3240 360 0 1 {name=l51 sig_type=std_logic lab=vddp}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3120 360 0 0 {name=MEQ
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {0.42 / 0.35 lvt, on while sae is low
+equalizes xp and xn between reads,
+so no decision leaves its mark
+on the next; lvt because xp and xn
+sit near 0.9 V, where a standard
+pfet is barely on at ss -40 C} 3150 440 0 0 0.2 0.2 {}
+
+T {xp and xn have no reset to vddp. They precharge through the latch
 nfets to a threshold below vddp, so the input pair need not pull them
-down from the rail before the latch turns on. Both are discharged in
-every decision, so each reset starts them from the same level.} 160 780 0 0 0.2 0.2 {}
+down from the rail before the latch turns on. That precharge stalls
+with up to 80 mV between them left from the previous decision, which
+kicked the pair by several mV toward the previous data, so MEQ joins
+them while sae is low.} 160 780 0 0 0.2 0.2 {}
 
 T {MC1 and MC2 are gate capacitors from sae onto the inputs. As the tail
-turns on, the input channels draw their charge from the sense nodes and
-pull them down by 80 to 100 mV at ss_cold, where the lvt pair is near
-threshold. The sae edge gives part of that charge back to both inputs
-alike, which took the resolution of a 60 mV input at 0.7 V from 0.44 to
-0.31 ns at ss_cold. Less of the charge then flows through the read
-switches, whose mismatch would turn it into offset.} 160 860 0 0 0.2 0.2 {}
+turns on, the input channels draw their charge from the bitlines and pull
+them down, and the sae edge gives part of that charge back to both inputs
+alike. Halved to 1 / 0.5 they slowed access at ss_cold from 4.44 to
+5.19 ns with the 5 / 0.3 pair, so they stay at 2 / 0.5.} 160 910 0 0 0.2 0.2 {}
 
 T {set_b and rst_b are ports only so that benches can probe them. Inside
 the block they drive equal inverters and equal pfet drivers and nothing
@@ -585,4 +616,7 @@ and raised the offset sigma at fs_cold (14.5 mV against 11.9 mV with that
 wire taken out of the extracted netlist). A NAND SR latch on these nodes
 loaded them by the state of its own stacks, which gave the amplifier a
 7 mV hysteresis toward the previous read. The kept pair q and qx holds
-the result while sae is low.} 1260 780 0 0 0.2 0.2 {}
+the result while sae is low. In a slow decision set_b and rst_b fall
+together part way, and inverters switching near mid-supply raised s and
+r both and opened the restore on both bitlines, so their threshold sits
+low.} 1260 780 0 0 0.2 0.2 {}

@@ -10,10 +10,8 @@ C {ipin.sym} -400 -360 0 0 {name=p0 lab=wl_en}
 C {ipin.sym} -400 -320 0 0 {name=p1 lab=rd_en}
 C {opin.sym} -340 -360 0 0 {name=p2 lab=wle}
 C {opin.sym} -340 -320 0 0 {name=p3 lab=sae}
-C {opin.sym} -340 -280 0 0 {name=p4 lab=rs}
-C {opin.sym} -340 -240 0 0 {name=p5 lab=rs_b}
-C {iopin.sym} -240 -360 0 0 {name=p6 lab=vddp}
-C {iopin.sym} -240 -320 0 0 {name=p7 lab=vss}
+C {iopin.sym} -240 -360 0 0 {name=p4 lab=vddp}
+C {iopin.sym} -240 -320 0 0 {name=p5 lab=vss}
 
 T {address inverter replica} -60 -60 0 0 0.3 0.3 {}
 T {replica NOR2} 660 -60 0 0 0.3 0.3 {}
@@ -1128,27 +1126,16 @@ N 3220 1200 3340 1200 {lab=wle}
 C {lab_pin.sym} 3340 1200 0 1 {name=l238 sig_type=std_logic lab=wle}
 
 T {cut held until rep falls} -60 1740 0 0 0.3 0.3 {}
-T {restore delay after sae} 1160 1740 0 0 0.3 0.3 {}
 T {At the end of a read rd_en can fall before rep, and sae_b alone would then reopen the row
 for a few hundred ps. The cut is therefore held until rep falls, so cut = sae or (cut and rep).} -60 2440 0 0 0.25 0.25 {}
 
 N -140 1800 20 1800 {lab=vddp}
 N 20 1800 460 1800 {lab=vddp}
 N 460 1800 820 1800 {lab=vddp}
-N 820 1800 1300 1800 {lab=vddp}
-N 1300 1800 1740 1800 {lab=vddp}
-N 1740 1800 2100 1800 {lab=vddp}
-N 2100 1800 2460 1800 {lab=vddp}
-N 2460 1800 2820 1800 {lab=vddp}
 C {lab_pin.sym} -140 1800 0 0 {name=l301 sig_type=std_logic lab=vddp}
 N -140 2400 20 2400 {lab=vss}
 N 20 2400 460 2400 {lab=vss}
 N 460 2400 820 2400 {lab=vss}
-N 820 2400 1300 2400 {lab=vss}
-N 1300 2400 1740 2400 {lab=vss}
-N 1740 2400 2100 2400 {lab=vss}
-N 2100 2400 2460 2400 {lab=vss}
-N 2460 2400 2820 2400 {lab=vss}
 C {lab_pin.sym} -140 2400 0 0 {name=l302 sig_type=std_logic lab=vss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 0 1900 0 0 {name=M82
@@ -1337,844 +1324,3 @@ N 740 2100 740 2300 {lab=cut_b}
 N 740 2300 780 2300 {lab=cut_b}
 N 820 2100 940 2100 {lab=cut}
 C {lab_pin.sym} 940 2100 0 1 {name=l320 sig_type=std_logic lab=cut}
-
-C {sky130_fd_pr/pfet_01v8.sym} 1280 1900 0 0 {name=M52
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 1300 1900 1370 1900 {lab=vddp}
-C {lab_pin.sym} 1370 1900 0 1 {name=l321 sig_type=std_logic lab=vddp}
-T {0.84 / 0.15
-unit-size stage} 1430 1888 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 2300 0 0 {name=M51
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1300 2300 1370 2300 {lab=vss}
-C {lab_pin.sym} 1370 2300 0 1 {name=l322 sig_type=std_logic lab=vss}
-T {0.42 / 0.15
-unit-size stage} 1430 2288 0 0 0.2 0.2 {}
-N 1300 1800 1300 1870 {lab=vddp}
-N 1300 1930 1300 2100 {lab=sae_n}
-N 1300 2100 1300 2270 {lab=sae_n}
-N 1300 2330 1300 2400 {lab=vss}
-N 1260 1900 1220 1900 {lab=sae}
-N 1220 1900 1220 2100 {lab=sae}
-N 1220 2100 1220 2300 {lab=sae}
-N 1220 2300 1260 2300 {lab=sae}
-N 1180 2100 1220 2100 {lab=sae}
-C {lab_pin.sym} 1180 2100 0 0 {name=l323 sig_type=std_logic lab=sae}
-N 1300 2100 1420 2100 {lab=sae_n}
-C {lab_pin.sym} 1420 2100 0 1 {name=l324 sig_type=std_logic lab=sae_n}
-
-C {sky130_fd_pr/pfet_01v8.sym} 1720 1900 0 0 {name=M44
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 1740 1900 1810 1900 {lab=vddp}
-C {lab_pin.sym} 1810 1900 0 1 {name=l325 sig_type=std_logic lab=vddp}
-T {0.84 / 0.15
-unit-size stage} 1870 1888 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1720 2300 0 0 {name=M43
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1740 2300 1810 2300 {lab=vss}
-C {lab_pin.sym} 1810 2300 0 1 {name=l326 sig_type=std_logic lab=vss}
-T {0.42 / 0.15
-unit-size stage} 1870 2288 0 0 0.2 0.2 {}
-N 1740 1800 1740 1870 {lab=vddp}
-N 1740 1930 1740 2000 {lab=sd_1}
-N 1740 2000 1740 2100 {lab=sd_1}
-C {lab_pin.sym} 1740 2000 0 1 {name=l327 sig_type=std_logic lab=sd_1}
-N 1740 2100 1740 2270 {lab=sd_1}
-N 1740 2330 1740 2400 {lab=vss}
-N 1700 1900 1660 1900 {lab=sae}
-N 1660 1900 1660 2100 {lab=sae}
-N 1660 2100 1660 2300 {lab=sae}
-N 1660 2300 1700 2300 {lab=sae}
-N 1620 2100 1660 2100 {lab=sae}
-C {lab_pin.sym} 1620 2100 0 0 {name=l328 sig_type=std_logic lab=sae}
-N 1740 2100 2020 2100 {lab=sd_1}
-
-C {sky130_fd_pr/pfet_01v8.sym} 2080 1900 0 0 {name=M46
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 2100 1900 2170 1900 {lab=vddp}
-C {lab_pin.sym} 2170 1900 0 1 {name=l329 sig_type=std_logic lab=vddp}
-T {0.84 / 0.15
-unit-size stage} 2230 1888 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 2300 0 0 {name=M45
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 2100 2300 2170 2300 {lab=vss}
-C {lab_pin.sym} 2170 2300 0 1 {name=l330 sig_type=std_logic lab=vss}
-T {0.42 / 0.15
-unit-size stage} 2230 2288 0 0 0.2 0.2 {}
-N 2100 1800 2100 1870 {lab=vddp}
-N 2100 1930 2100 2000 {lab=sd_2}
-N 2100 2000 2100 2100 {lab=sd_2}
-C {lab_pin.sym} 2100 2000 0 1 {name=l331 sig_type=std_logic lab=sd_2}
-N 2100 2100 2100 2270 {lab=sd_2}
-N 2100 2330 2100 2400 {lab=vss}
-N 2060 1900 2020 1900 {lab=sd_1}
-N 2020 1900 2020 2100 {lab=sd_1}
-N 2020 2100 2020 2300 {lab=sd_1}
-N 2020 2300 2060 2300 {lab=sd_1}
-N 2100 2100 2380 2100 {lab=sd_2}
-
-C {sky130_fd_pr/pfet_01v8.sym} 2440 1900 0 0 {name=M48
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 2460 1900 2530 1900 {lab=vddp}
-C {lab_pin.sym} 2530 1900 0 1 {name=l332 sig_type=std_logic lab=vddp}
-T {0.84 / 0.15
-unit-size stage} 2590 1888 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2440 2300 0 0 {name=M47
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 2460 2300 2530 2300 {lab=vss}
-C {lab_pin.sym} 2530 2300 0 1 {name=l333 sig_type=std_logic lab=vss}
-T {0.42 / 0.15
-unit-size stage} 2590 2288 0 0 0.2 0.2 {}
-N 2460 1800 2460 1870 {lab=vddp}
-N 2460 1930 2460 2000 {lab=sd_3}
-N 2460 2000 2460 2100 {lab=sd_3}
-C {lab_pin.sym} 2460 2000 0 1 {name=l334 sig_type=std_logic lab=sd_3}
-N 2460 2100 2460 2270 {lab=sd_3}
-N 2460 2330 2460 2400 {lab=vss}
-N 2420 1900 2380 1900 {lab=sd_2}
-N 2380 1900 2380 2100 {lab=sd_2}
-N 2380 2100 2380 2300 {lab=sd_2}
-N 2380 2300 2420 2300 {lab=sd_2}
-N 2460 2100 2740 2100 {lab=sd_3}
-
-C {sky130_fd_pr/pfet_01v8.sym} 2800 1900 0 0 {name=M50
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 2820 1900 2890 1900 {lab=vddp}
-C {lab_pin.sym} 2890 1900 0 1 {name=l335 sig_type=std_logic lab=vddp}
-T {0.84 / 0.15
-unit-size stage} 2950 1888 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 2300 0 0 {name=M49
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 2820 2300 2890 2300 {lab=vss}
-C {lab_pin.sym} 2890 2300 0 1 {name=l336 sig_type=std_logic lab=vss}
-T {0.42 / 0.15
-unit-size stage} 2950 2288 0 0 0.2 0.2 {}
-N 2820 1800 2820 1870 {lab=vddp}
-N 2820 1930 2820 2100 {lab=sd_4}
-N 2820 2100 2820 2270 {lab=sd_4}
-N 2820 2330 2820 2400 {lab=vss}
-N 2780 1900 2740 1900 {lab=sd_3}
-N 2740 1900 2740 2100 {lab=sd_3}
-N 2740 2100 2740 2300 {lab=sd_3}
-N 2740 2300 2780 2300 {lab=sd_3}
-N 2820 2100 2940 2100 {lab=sd_4}
-C {lab_pin.sym} 2940 2100 0 1 {name=l337 sig_type=std_logic lab=sd_4}
-
-T {restore pulse, cleared by sae} -60 2640 0 0 0.3 0.3 {}
-T {restore line drivers} 3140 2640 0 0 0.3 0.3 {}
-
-N -140 2700 20 2700 {lab=vddp}
-N 20 2700 420 2700 {lab=vddp}
-N 420 2700 860 2700 {lab=vddp}
-N 860 2700 1580 2700 {lab=vddp}
-N 1580 2700 1980 2700 {lab=vddp}
-N 1980 2700 2500 2700 {lab=vddp}
-N 2500 2700 3220 2700 {lab=vddp}
-N 3220 2700 3580 2700 {lab=vddp}
-N 3580 2700 3940 2700 {lab=vddp}
-N 3940 2700 4300 2700 {lab=vddp}
-C {lab_pin.sym} -140 2700 0 0 {name=l401 sig_type=std_logic lab=vddp}
-N -140 3300 20 3300 {lab=vss}
-N 20 3300 860 3300 {lab=vss}
-N 860 3300 1120 3300 {lab=vss}
-N 1120 3300 1580 3300 {lab=vss}
-N 1580 3300 2500 3300 {lab=vss}
-N 2500 3300 2760 3300 {lab=vss}
-N 2760 3300 3220 3300 {lab=vss}
-N 3220 3300 3580 3300 {lab=vss}
-N 3580 3300 3940 3300 {lab=vss}
-N 3940 3300 4300 3300 {lab=vss}
-C {lab_pin.sym} -140 3300 0 0 {name=l402 sig_type=std_logic lab=vss}
-
-C {sky130_fd_pr/pfet_01v8.sym} 0 2800 0 0 {name=M55
-L=0.35
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 20 2700 20 2770 {lab=vddp}
-N 20 2800 90 2800 {lab=vddp}
-C {lab_pin.sym} 90 2800 0 1 {name=l403 sig_type=std_logic lab=vddp}
-T {0.84 / 0.35
-long channel adds delay} 150 2788 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2800 0 0 {name=M56
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 420 2700 420 2770 {lab=vddp}
-N 380 2800 340 2800 {lab=sae}
-C {lab_pin.sym} 340 2800 0 0 {name=l404 sig_type=std_logic lab=sae}
-N 420 2800 490 2800 {lab=vddp}
-C {lab_pin.sym} 490 2800 0 1 {name=l405 sig_type=std_logic lab=vddp}
-T {0.84 / 0.15
-quick clear} 550 2788 0 0 0.2 0.2 {}
-N 20 2830 20 2920 {lab=rt_1}
-N 20 2920 20 3000 {lab=rt_1}
-C {lab_pin.sym} 20 2920 0 1 {name=l406 sig_type=std_logic lab=rt_1}
-N 420 2830 420 3000 {lab=rt_1}
-N 20 3000 420 3000 {lab=rt_1}
-N 20 3000 20 3070 {lab=rt_1}
-N 420 3000 720 3000 {lab=rt_1}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3100 0 0 {name=M53
-L=0.35
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 20 3100 90 3100 {lab=vss}
-C {lab_pin.sym} 90 3100 0 1 {name=l407 sig_type=std_logic lab=vss}
-T {0.42 / 0.35
-long channel, rs follows
-sae by 1.4 ns at ss_cold} 150 3088 0 0 0.2 0.2 {}
-N 20 3130 20 3150 {lab=rt_1n}
-N 20 3150 20 3170 {lab=rt_1n}
-C {lab_pin.sym} 20 3150 0 1 {name=l408 sig_type=std_logic lab=rt_1n}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3200 0 0 {name=M54
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N -20 3200 -40 3200 {lab=sae}
-C {lab_pin.sym} -40 3200 0 0 {name=l409 sig_type=std_logic lab=sae}
-N 20 3200 90 3200 {lab=vss}
-C {lab_pin.sym} 90 3200 0 1 {name=l410 sig_type=std_logic lab=vss}
-T {0.84 / 0.15
-in the stack} 150 3188 0 0 0.2 0.2 {}
-N 20 3230 20 3300 {lab=vss}
-N -20 2800 -60 2800 {lab=sd_4}
-N -60 2800 -60 3000 {lab=sd_4}
-N -60 3000 -60 3100 {lab=sd_4}
-N -60 3100 -20 3100 {lab=sd_4}
-N -100 3000 -60 3000 {lab=sd_4}
-C {lab_pin.sym} -100 3000 0 0 {name=l411 sig_type=std_logic lab=sd_4}
-
-C {sky130_fd_pr/pfet_01v8.sym} 840 2800 0 0 {name=M59
-L=0.35
-W=1.68
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 860 2700 860 2770 {lab=vddp}
-N 860 2800 930 2800 {lab=vddp}
-C {lab_pin.sym} 930 2800 0 1 {name=l412 sig_type=std_logic lab=vddp}
-T {1.68 / 0.35
-long channel adds delay} 990 2788 0 0 0.2 0.2 {}
-N 860 2830 860 2850 {lab=rt_2p}
-N 860 2850 860 2870 {lab=rt_2p}
-C {lab_pin.sym} 860 2850 0 1 {name=l413 sig_type=std_logic lab=rt_2p}
-C {sky130_fd_pr/pfet_01v8.sym} 840 2900 0 0 {name=M60
-L=0.15
-W=1.68
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 820 2900 800 2900 {lab=sae_n}
-C {lab_pin.sym} 800 2900 0 0 {name=l414 sig_type=std_logic lab=sae_n}
-N 860 2900 930 2900 {lab=vddp}
-C {lab_pin.sym} 930 2900 0 1 {name=l415 sig_type=std_logic lab=vddp}
-T {1.68 / 0.15
-in the stack} 990 2888 0 0 0.2 0.2 {}
-N 860 2930 860 2960 {lab=rt_2}
-N 860 2960 860 3000 {lab=rt_2}
-C {lab_pin.sym} 860 2960 0 1 {name=l416 sig_type=std_logic lab=rt_2}
-N 860 3000 1120 3000 {lab=rt_2}
-N 860 3000 860 3170 {lab=rt_2}
-N 1120 3000 1120 3170 {lab=rt_2}
-N 1120 3000 1500 3000 {lab=rt_2}
-C {sky130_fd_pr/nfet_01v8.sym} 840 3200 0 0 {name=M57
-L=0.35
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 860 3200 930 3200 {lab=vss}
-C {lab_pin.sym} 930 3200 0 1 {name=l417 sig_type=std_logic lab=vss}
-N 860 3230 860 3300 {lab=vss}
-T {0.42 / 0.35
-long channel
-adds delay} 870 3235 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 3200 0 0 {name=M58
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1080 3200 1040 3200 {lab=sae_n}
-C {lab_pin.sym} 1040 3200 0 0 {name=l418 sig_type=std_logic lab=sae_n}
-N 1120 3200 1190 3200 {lab=vss}
-C {lab_pin.sym} 1190 3200 0 1 {name=l419 sig_type=std_logic lab=vss}
-N 1120 3230 1120 3300 {lab=vss}
-T {0.42 / 0.15
-quick clear} 1130 3235 0 0 0.2 0.2 {}
-N 820 2800 720 2800 {lab=rt_1}
-N 720 2800 720 3000 {lab=rt_1}
-N 720 3000 720 3200 {lab=rt_1}
-N 720 3200 820 3200 {lab=rt_1}
-
-C {sky130_fd_pr/pfet_01v8.sym} 1560 2800 0 0 {name=M63
-L=0.35
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 1580 2700 1580 2770 {lab=vddp}
-N 1580 2800 1650 2800 {lab=vddp}
-C {lab_pin.sym} 1650 2800 0 1 {name=l420 sig_type=std_logic lab=vddp}
-T {0.84 / 0.35
-long channel adds delay} 1710 2788 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1960 2800 0 0 {name=M64
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 1980 2700 1980 2770 {lab=vddp}
-N 1940 2800 1900 2800 {lab=sae}
-C {lab_pin.sym} 1900 2800 0 0 {name=l421 sig_type=std_logic lab=sae}
-N 1980 2800 2050 2800 {lab=vddp}
-C {lab_pin.sym} 2050 2800 0 1 {name=l422 sig_type=std_logic lab=vddp}
-T {0.84 / 0.15
-quick clear} 2110 2788 0 0 0.2 0.2 {}
-N 1580 2830 1580 2920 {lab=rt_3}
-N 1580 2920 1580 3000 {lab=rt_3}
-C {lab_pin.sym} 1580 2920 0 1 {name=l423 sig_type=std_logic lab=rt_3}
-N 1980 2830 1980 3000 {lab=rt_3}
-N 1580 3000 1980 3000 {lab=rt_3}
-N 1580 3000 1580 3070 {lab=rt_3}
-N 1980 3000 2360 3000 {lab=rt_3}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 3100 0 0 {name=M61
-L=0.35
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1580 3100 1650 3100 {lab=vss}
-C {lab_pin.sym} 1650 3100 0 1 {name=l424 sig_type=std_logic lab=vss}
-T {0.42 / 0.35
-long channel adds delay} 1710 3088 0 0 0.2 0.2 {}
-N 1580 3130 1580 3150 {lab=rt_3n}
-N 1580 3150 1580 3170 {lab=rt_3n}
-C {lab_pin.sym} 1580 3150 0 1 {name=l425 sig_type=std_logic lab=rt_3n}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 3200 0 0 {name=M62
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1540 3200 1520 3200 {lab=sae}
-C {lab_pin.sym} 1520 3200 0 0 {name=l426 sig_type=std_logic lab=sae}
-N 1580 3200 1650 3200 {lab=vss}
-C {lab_pin.sym} 1650 3200 0 1 {name=l427 sig_type=std_logic lab=vss}
-T {0.84 / 0.15
-in the stack} 1710 3188 0 0 0.2 0.2 {}
-N 1580 3230 1580 3300 {lab=vss}
-N 1540 2800 1500 2800 {lab=rt_2}
-N 1500 2800 1500 3000 {lab=rt_2}
-N 1500 3000 1500 3100 {lab=rt_2}
-N 1500 3100 1540 3100 {lab=rt_2}
-
-C {sky130_fd_pr/pfet_01v8.sym} 2480 2800 0 0 {name=M67
-L=0.35
-W=1.68
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 2500 2700 2500 2770 {lab=vddp}
-N 2500 2800 2570 2800 {lab=vddp}
-C {lab_pin.sym} 2570 2800 0 1 {name=l428 sig_type=std_logic lab=vddp}
-T {1.68 / 0.35
-long channel adds delay} 2630 2788 0 0 0.2 0.2 {}
-N 2500 2830 2500 2850 {lab=rt_4p}
-N 2500 2850 2500 2870 {lab=rt_4p}
-C {lab_pin.sym} 2500 2850 0 1 {name=l429 sig_type=std_logic lab=rt_4p}
-C {sky130_fd_pr/pfet_01v8.sym} 2480 2900 0 0 {name=M68
-L=0.15
-W=1.68
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 2460 2900 2440 2900 {lab=sae_n}
-C {lab_pin.sym} 2440 2900 0 0 {name=l430 sig_type=std_logic lab=sae_n}
-N 2500 2900 2570 2900 {lab=vddp}
-C {lab_pin.sym} 2570 2900 0 1 {name=l431 sig_type=std_logic lab=vddp}
-T {1.68 / 0.15
-in the stack} 2630 2888 0 0 0.2 0.2 {}
-N 2500 2930 2500 2960 {lab=rt_4}
-N 2500 2960 2500 3000 {lab=rt_4}
-C {lab_pin.sym} 2500 2960 0 1 {name=l432 sig_type=std_logic lab=rt_4}
-N 2500 3000 2760 3000 {lab=rt_4}
-N 2500 3000 2500 3170 {lab=rt_4}
-N 2760 3000 2760 3170 {lab=rt_4}
-N 2760 3000 3140 3000 {lab=rt_4}
-C {sky130_fd_pr/nfet_01v8.sym} 2480 3200 0 0 {name=M65
-L=0.35
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 2500 3200 2570 3200 {lab=vss}
-C {lab_pin.sym} 2570 3200 0 1 {name=l433 sig_type=std_logic lab=vss}
-N 2500 3230 2500 3300 {lab=vss}
-T {0.42 / 0.35
-long channel
-adds delay} 2510 3235 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2740 3200 0 0 {name=M66
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 2720 3200 2680 3200 {lab=sae_n}
-C {lab_pin.sym} 2680 3200 0 0 {name=l434 sig_type=std_logic lab=sae_n}
-N 2760 3200 2830 3200 {lab=vss}
-C {lab_pin.sym} 2830 3200 0 1 {name=l435 sig_type=std_logic lab=vss}
-N 2760 3230 2760 3300 {lab=vss}
-T {0.42 / 0.15
-quick clear} 2770 3235 0 0 0.2 0.2 {}
-N 2460 2800 2360 2800 {lab=rt_3}
-N 2360 2800 2360 3000 {lab=rt_3}
-N 2360 3000 2360 3200 {lab=rt_3}
-N 2360 3200 2460 3200 {lab=rt_3}
-
-C {sky130_fd_pr/pfet_01v8.sym} 3200 2800 0 0 {name=M70
-L=0.15
-W=1.68
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 3220 2800 3290 2800 {lab=vddp}
-C {lab_pin.sym} 3290 2800 0 1 {name=l436 sig_type=std_logic lab=vddp}
-T {1.68 / 0.15
-first taper stage} 3350 2788 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 3200 0 0 {name=M69
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 3220 3200 3290 3200 {lab=vss}
-C {lab_pin.sym} 3290 3200 0 1 {name=l437 sig_type=std_logic lab=vss}
-T {0.84 / 0.15
-first taper stage} 3350 3188 0 0 0.2 0.2 {}
-N 3220 2700 3220 2770 {lab=vddp}
-N 3220 2830 3220 2900 {lab=rsi_b}
-N 3220 2900 3220 3000 {lab=rsi_b}
-C {lab_pin.sym} 3220 2900 0 1 {name=l438 sig_type=std_logic lab=rsi_b}
-N 3220 3000 3220 3170 {lab=rsi_b}
-N 3220 3230 3220 3300 {lab=vss}
-N 3180 2800 3140 2800 {lab=rt_4}
-N 3140 2800 3140 3000 {lab=rt_4}
-N 3140 3000 3140 3200 {lab=rt_4}
-N 3140 3200 3180 3200 {lab=rt_4}
-N 3220 3000 3500 3000 {lab=rsi_b}
-
-C {sky130_fd_pr/pfet_01v8.sym} 3560 2800 0 0 {name=M72
-L=0.15
-W=8.0
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 3580 2800 3650 2800 {lab=vddp}
-C {lab_pin.sym} 3650 2800 0 1 {name=l439 sig_type=std_logic lab=vddp}
-T {8.0 / 0.15 in four fingers
-drives about 100 fF of rs} 3710 2788 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3560 3200 0 0 {name=M71
-L=0.15
-W=4.0
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 3580 3200 3650 3200 {lab=vss}
-C {lab_pin.sym} 3650 3200 0 1 {name=l440 sig_type=std_logic lab=vss}
-T {4.0 / 0.15 in two fingers
-drives about 100 fF of rs} 3710 3188 0 0 0.2 0.2 {}
-N 3580 2700 3580 2770 {lab=vddp}
-N 3580 2830 3580 3000 {lab=rs}
-N 3580 3000 3580 3170 {lab=rs}
-N 3580 3230 3580 3300 {lab=vss}
-N 3540 2800 3500 2800 {lab=rsi_b}
-N 3500 2800 3500 3000 {lab=rsi_b}
-N 3500 3000 3500 3200 {lab=rsi_b}
-N 3500 3200 3540 3200 {lab=rsi_b}
-N 3580 3000 3700 3000 {lab=rs}
-C {lab_pin.sym} 3700 3000 0 1 {name=l441 sig_type=std_logic lab=rs}
-
-C {sky130_fd_pr/pfet_01v8.sym} 3920 2800 0 0 {name=M74
-L=0.15
-W=1.68
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 3940 2800 4010 2800 {lab=vddp}
-C {lab_pin.sym} 4010 2800 0 1 {name=l442 sig_type=std_logic lab=vddp}
-T {1.68 / 0.15
-first taper stage} 4070 2788 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3920 3200 0 0 {name=M73
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 3940 3200 4010 3200 {lab=vss}
-C {lab_pin.sym} 4010 3200 0 1 {name=l443 sig_type=std_logic lab=vss}
-T {0.84 / 0.15
-first taper stage} 4070 3188 0 0 0.2 0.2 {}
-N 3940 2700 3940 2770 {lab=vddp}
-N 3940 2830 3940 2900 {lab=rsi}
-N 3940 2900 3940 3000 {lab=rsi}
-C {lab_pin.sym} 3940 2900 0 1 {name=l444 sig_type=std_logic lab=rsi}
-N 3940 3000 3940 3170 {lab=rsi}
-N 3940 3230 3940 3300 {lab=vss}
-N 3900 2800 3860 2800 {lab=rsi_b}
-N 3860 2800 3860 3000 {lab=rsi_b}
-N 3860 3000 3860 3200 {lab=rsi_b}
-N 3860 3200 3900 3200 {lab=rsi_b}
-N 3820 3000 3860 3000 {lab=rsi_b}
-C {lab_pin.sym} 3820 3000 0 0 {name=l445 sig_type=std_logic lab=rsi_b}
-N 3940 3000 4220 3000 {lab=rsi}
-
-C {sky130_fd_pr/pfet_01v8.sym} 4280 2800 0 0 {name=M76
-L=0.15
-W=8.0
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 4300 2800 4370 2800 {lab=vddp}
-C {lab_pin.sym} 4370 2800 0 1 {name=l446 sig_type=std_logic lab=vddp}
-T {8.0 / 0.15 in four fingers
-drives about 100 fF of rs_b} 4430 2788 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4280 3200 0 0 {name=M75
-L=0.15
-W=4.0
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 4300 3200 4370 3200 {lab=vss}
-C {lab_pin.sym} 4370 3200 0 1 {name=l447 sig_type=std_logic lab=vss}
-T {4.0 / 0.15 in two fingers
-drives about 100 fF of rs_b} 4430 3188 0 0 0.2 0.2 {}
-N 4300 2700 4300 2770 {lab=vddp}
-N 4300 2830 4300 3000 {lab=rs_b}
-N 4300 3000 4300 3170 {lab=rs_b}
-N 4300 3230 4300 3300 {lab=vss}
-N 4260 2800 4220 2800 {lab=rsi}
-N 4220 2800 4220 3000 {lab=rsi}
-N 4220 3000 4220 3200 {lab=rsi}
-N 4220 3200 4260 3200 {lab=rsi}
-N 4300 3000 4420 3000 {lab=rs_b}
-C {lab_pin.sym} 4420 3000 0 1 {name=l448 sig_type=std_logic lab=rs_b}

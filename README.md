@@ -9,8 +9,8 @@ at the 0.75 V common mode, and a SystemVerilog controller sequences the core
 on the two phases of a 50 MHz clock.
 
 The leaf cells are drawn xschem schematics and the upper levels are SPICE.
-One bit column (16 cells, precharge and equalizer, write and read switches,
-restore drivers and the sense amplifier) is drawn in Magic by Tcl scripts
+One bit column (16 cells, precharge and equalizer, write drivers, restore
+drivers and the sense amplifier) is drawn in Magic by Tcl scripts
 under layout/, and every macro-level bench simulates its extracted netlist.
 The controller goes through the kit's stock OpenROAD flow onto
 sky130_fd_sc_hd, and the timing benches (access, read_current) simulate the
@@ -37,7 +37,7 @@ The macro contains the blocks shown in the following figure.
  | row_decoder |-------------->| column  x16                                |
  | 4 to 16     |               |   bl_precharge  equalizer, precharge to VBL|
  +-------------+               |   sram_cell     x16                        |
-      ^ wle                    |   col_write     write, read restore, switches|
+      ^ wle                    |   col_write     write, read restore          |
  +-------------+   sae         |   sense_amp     StrongARM, latch, buffer   |--> dout[15:0]
  | wl_timing   |-------------->|                                            |
  +-------------+               +--------------------------------------------+
@@ -126,20 +126,25 @@ temperature grid.
 
 ## 3 Layout
 
-The drawn column is 4.80 um wide and 111.07 um tall (533.1 um2). From the
-bottom it stacks sense_amp (33.05 um), col_write (31.00 um), bl_precharge
+The drawn column is 4.80 um wide and 98.87 um tall (474.6 um2). From the
+bottom it stacks sense_amp (33.05 um), col_write (18.80 um), bl_precharge
 (17.30 um) and sixteen cells of 1.67 um with alternate rows flipped so that
 neighbours share their rails, with 1 um between blocks. The precharge sits
 below the array so that the pre strap, which switches in every read, does
 not cross the array. Each block is a Magic
 Tcl script of plain geometry under layout/, and layout/column.tcl places and
 joins them. The bitlines run on metal 2 at the column's edges, and the
-wordlines and the column's own control lines cross it on metal 1. vss, pre,
-vbl, vddp, pre_b and vdda reach the blocks on metal-3 straps, each of which
+wordlines and the column's own control lines cross it on metal 1. vss, vbl,
+pre, vddp, pre_b and vdda reach the blocks on metal-3 straps, each of which
 runs only between its lowest and highest via stack; only vss and vdda run
 over the array. The StrongARM input pair
 and latch pairs are mirrored about the centre line, with dummies at the
-ends.
+ends. Because the StrongARM's gates sit on the bitlines, every line that
+switches between the end of the precharge and the decision couples to bl
+and blb alike: pre, pd and pd_b within 0.015 fF, sae within 0.07 fF, and the
+latch outputs set_b and rst_b 0.17 fF to their own bitline. The hold lines of
+the restore pull-downs run beside the opposite bitline, where their edge
+helps the decision (doc/design_notes.rst, section 12).
 
 signoff/column.toml judges the column alone (kind analog): DRC in the kit's
 KLayout deck and in Magic's full rules, LVS against the schematic column,
@@ -151,12 +156,12 @@ given in the following table (signoff extract, capacitance only).
 
 | Net | Wiring | Net | Wiring |
 |---|---|---|---|
-| bl | 16.0 fF | blb | 15.8 fF |
-| sa_bl | 12.0 fF | sa_blb | 10.5 fF |
-| s | 9.7 fF | r | 9.7 fF |
-| set_b | 5.8 fF | rst_b | 5.6 fF |
-| pre | 15.4 fF | pre_b | 1.0 fF |
-| sae | 5.2 fF | wl (each) | 1.5 fF |
+| bl | 21.7 fF | blb | 19.7 fF |
+| s | 5.7 fF | r | 5.6 fF |
+| set_b | 5.3 fF | rst_b | 5.4 fF |
+| s_h | 3.1 fF | r_h | 2.9 fF |
+| pre | 5.4 fF | pre_b | 1.1 fF |
+| sae | 5.7 fF | wl (each) | 1.5 fF |
 
 The picture below is made by `make plots` (doc/plot_layout.py) from the
 column's GDS. The column is cut into four slices set side by side, the
@@ -186,15 +191,17 @@ spelled bit by bit, most significant bit first (addr3 to addr0).
 The block ports are those of the plan, except that sense_amp sends col_write
 s and r, the inverted StrongARM outputs, in place of set_b and rst_b, so that
 the column wire hangs on inverter outputs rather than on the latch. The
-restore drivers in col_write take the pair to full rail from s and r once the
-restore pulse rs rises. Both StrongARM outputs stay high until it decides, so
-s and r stay low and a column that has not resolved drives nothing. The read
-switches stay closed while the StrongARM integrates and open when rs rises, so
-the sense nodes are left out of the full-rail restore and have an equalizer
-and precharge to VBL of their own. The sae chain and the restore pulse chain
-exist once, in wl_timing. Inside sram_core the precharge enable is a kit NOR4
-of pre_b, the buffered we_en, wle and a delayed sae, so that precharge never
-overlaps a driven bitline, an open row or a read restore.
+StrongARM's input pair sits on the bitlines themselves, with no read switch.
+The restore drivers in col_write take the pair to full rail from s and r as
+soon as the StrongARM has decided. Both StrongARM outputs stay high until it
+decides, and the s and r inverters switch only once an output is well below
+mid-supply, so a column that has not resolved drives nothing. When sae falls,
+s_b and r_b rise through weak pull-ups and hold inverters keep the
+pull-downs on, so the restore holds the pair until the StrongARM has reset
+(up to 2.5 ns at ss_cold). The sae chain exists once, in wl_timing. Inside
+sram_core the precharge enable is a kit NOR4 of pre_b, the buffered we_en, wle
+and a delayed sae, so that precharge never overlaps a driven bitline, an open
+row or a read restore.
 
 ## 5 Getting started
 
