@@ -139,6 +139,7 @@ CROSSING_BENCHES := snm sa_offset near_offset standby macro
 crossings: all
 	@mkdir -p runs
 	@{ echo "make crossings, $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD)"; \
+	   echo "The column is simulated extracted: $(CROSSINGS) includes $(CONFIG), which lists it with its layout."; \
 	   echo "signoff sim -j $(JOBS) --out build/crossings $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS)"; \
 	   echo; \
 	   signoff sim -j $(JOBS) --out build/crossings $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) 2>&1; \

@@ -34,7 +34,7 @@ column per bit and no column multiplexer.
    | row_decoder |-------------->| column  x16                          |
    +-------------+               |   bl_precharge  equalize to VBL      |
         ^ wle                    |   sram_cell     x16                  |
-   +-------------+   sae         |   col_write     write, read, restore |
+   +-------------+   sae         |   col_write     write, restore       |
    | wl_timing   |-------------->|   sense_amp     StrongARM, output    |--> dout[15:0]
    +-------------+               +--------------------------------------+
                                              ^ VBL
@@ -115,11 +115,11 @@ model of section 8 at the same corner.
 ========= =============== =========== =====================
 Corner    Transistors     Model       Model against them
 ========= =============== =========== =====================
-tt        2.91 ns         2.91 ns     -0.2 %
-ss_cold   4.76 ns         4.77 ns     +0.3 %
-ff_hot    2.17 ns         2.19 ns     +0.6 %
-sf_hot    2.48 ns         2.49 ns     +0.5 %
-fs_cold   4.12 ns         3.98 ns     -3.4 %
+tt        2.92 ns         2.90 ns     -0.6 %
+ss_cold   4.37 ns         4.38 ns     +0.2 %
+ff_hot    2.22 ns         2.20 ns     -0.8 %
+sf_hot    2.55 ns         2.53 ns     -0.8 %
+fs_cold   3.53 ns         3.54 ns     +0.4 %
 ========= =============== =========== =====================
 
 The limit is 5 ns at every corner, and the model must agree within 15%.
@@ -180,15 +180,20 @@ Both come from the transistors on the extracted column.
 ===================== =============== =============== ===============
 Current               Limit           Figure          Status
 ===================== =============== =============== ===============
-Read, vdda and vddp   at most 350 uA  428.8 uA        missed, open
-Standby, vdda         at most 50 uA   41.7 uA         met
+Read, vdda and vddp   at most 350 uA  324.3 uA        met
+Standby, vdda         at most 50 uA   40.0 uA         met
 ===================== =============== =============== ===============
 
-Of the 428.8 uA of read current, 68.2 uA was drawn from vdda and 360.6 uA from
-vddp, with the controller on a supply of its own. The read current misses
-its limit and stays open in signoff/pending. Three recorded attempts at the
-present read scheme (doc/attempts/read_current_1.rst to read_current_3.rst)
-did not reach it, and the third splits the current by consumer.
+Of the 324.3 uA of read current, 65.2 uA was drawn from vdda and 259.0 uA from
+vddp, with the controller on a supply of its own. By consumer, the sense
+amplifiers took 99.6 uA, the restore drivers 53.4 uA, the pd drivers
+38.6 uA, sae and its driver 38.0 uA, the pre lines 27.6 uA and vbl_ref
+26.4 uA, in a copy of the same run with a zero-volt source in each
+consumer's supply. The read scheme
+that reaches the limit, with the StrongARM's input pair on the bitlines and no
+read switch, is recorded in doc/attempts/read_current_6.rst after the three
+attempts at the former scheme and the comparison of two new ways
+(read_current_1.rst to read_current_5.rst).
 
 6 Cell margins
 ==============
@@ -227,12 +232,32 @@ corner. Its sigma is given in the following table against a limit of 12 mV.
 ========= ===============
 Corner    Offset sigma
 ========= ===============
-tt        5.5 mV
-ss_cold   8.8 mV
-ff_hot    5.9 mV
-sf_hot    5.5 mV
-fs_cold   10.2 mV
+tt        7.4 mV
+ss_cold   6.6 mV
+ff_hot    8.3 mV
+sf_hot    7.2 mV
+fs_cold   6.6 mV
 ========= ===============
+
+The bisection drives the bitlines through 2 kohm and runs with the restore
+live, as in the macro. A read near the offset was also run on the extracted
+column at ss_cold and fs_cold (benches/near_offset.py). The pair is set
+3 mV either side of zero as sae fires, after a read of the opposite data,
+by a charge moved from one bitline to the other once the precharge has let
+go. The results are given in the following table.
+
+========= ========== ================ ======================== ===========
+Corner    Wrong bits Pair toward the  Restore current before   Decision
+                     previous data    the decision             after sae
+========= ========== ================ ======================== ===========
+ss_cold   0          1.96 mV          below 1 nA               0.57 to 0.60 ns
+fs_cold   0          2.01 mV          below 1 nA               0.68 to 0.73 ns
+========= ========== ================ ======================== ===========
+
+With no charge moved the pair stood within 0.15 mV of zero as sae fired. At
+tt, outside these rows, a read of -3 mV after a read of 1 went to 1 and one
+of -4 mV went to 0, because the kept output biases the next decision
+toward the previous data (doc/design_notes.rst, section 12).
 
 8 Access model and read failure rate
 ====================================
@@ -249,7 +274,7 @@ none of them taken from the macro's own access run:
 - the bitline capacitance from a known charge taken from bl (the extracted
   column)
 - the sense delay and the output delay against the bitline signal at sae
-  (the extracted column, with pre, pre_b, sae, rs, rs_b and the row cut as
+  (the extracted column, with pre, pre_b, sae and the row cut as
   the path run has them, each measured read following a read of the
   opposite data, and the reference loaded with the other 15 columns'
   current)
@@ -277,7 +302,7 @@ following figure (records runs/grid.txt and runs/yield.txt, from
 .. image:: model_grid.png
 
 The model's access time over the grid at tt, from ``make grid`` on commit
-02036ce (record runs/grid.txt), is given in the following table. At 1.5 V
+df0d395 (record runs/grid.txt), is given in the following table. At 1.5 V
 the read is slowest when cold, because the lvt input pair and the periphery
 lose more overdrive at -40 C than the cell gains in current. From 1.8 V up
 the access time barely moves with temperature.
@@ -285,27 +310,27 @@ the access time barely moves with temperature.
 ========== ========== ========== ========== ==========
 VDD        -40 C      27 C       85 C       125 C
 ========== ========== ========== ========== ==========
-1.50 V     3.41 ns    2.91 ns    2.68 ns    2.59 ns
-1.65 V     2.36 ns    2.22 ns    2.16 ns    2.14 ns
-1.80 V     1.87 ns    1.84 ns    1.83 ns    1.84 ns
-1.95 V     1.58 ns    1.59 ns    1.61 ns    1.64 ns
+1.50 V     3.26 ns    2.90 ns    2.71 ns    2.63 ns
+1.65 V     2.36 ns    2.24 ns    2.19 ns    2.17 ns
+1.80 V     1.89 ns    1.86 ns    1.86 ns    1.86 ns
+1.95 V     1.60 ns    1.61 ns    1.64 ns    1.66 ns
 ========== ========== ========== ========== ==========
 
 The bitline signal at sae for a cell 4 sigma weak in read current, from
-``make yield`` on commit 02036ce (record runs/yield.txt, 40 offset samples
+``make yield`` on commit df0d395 (record runs/yield.txt, 40 offset samples
 and 96 cell-current samples at each point), is given in the following
-table. The offset sigma over those samples was 5.3 to 6.1 mV at every point.
+table. The offset sigma over those samples was 6.7 to 8.3 mV at every point.
 
 ========== ========== ========== ========== ==========
 VDD        -40 C      27 C       85 C       125 C
 ========== ========== ========== ========== ==========
-1.50 V     275 mV     216 mV     181 mV     167 mV
-1.65 V     292 mV     235 mV     205 mV     187 mV
-1.80 V     320 mV     257 mV     222 mV     205 mV
-1.95 V     341 mV     275 mV     242 mV     230 mV
+1.50 V     395 mV     314 mV     269 mV     250 mV
+1.65 V     416 mV     341 mV     304 mV     281 mV
+1.80 V     457 mV     376 mV     332 mV     310 mV
+1.95 V     492 mV     406 mV     364 mV     348 mV
 ========== ========== ========== ========== ==========
 
-The modelled failure rate per read is below 3e-92 at every grid point (the
+The modelled failure rate per read is below 7e-104 at every grid point (the
 highest at 1.5 V and -40 C), and the macro's yield rounds to 1. Rates this
 small say only that the signal stands more than 20 sigma clear of the
 offset. They lie far outside the range where normal tails can be trusted,
@@ -314,9 +339,9 @@ and they are not a measured failure rate.
 9 Layout and area
 =================
 
-One column is drawn in Magic: 4.80 um wide and 111.07 um tall (533.1 um2),
+One column is drawn in Magic: 4.80 um wide and 98.87 um tall (474.6 um2),
 from the bottom sense_amp, col_write, bl_precharge and sixteen cells of
-1.67 um. Sixteen columns side by side take 76.8 um by 111.07 um (8530 um2).
+1.67 um. Sixteen columns side by side take 76.8 um by 98.87 um (7593 um2).
 The row decoder, wl_timing and vbl_ref are not drawn. The routed controller
 takes 1120 um2 of cells in an 80 um by 80 um block. Every macro-level figure
 of this datasheet simulates the extracted column, with capacitance only.
@@ -338,12 +363,12 @@ table.
 Run                                                Sections
 ================================================== =========================================
 Whole run of ``.ci/run`` on a clean clone of       4.1, 5, 6, 7, the read waveforms of 9
-commit 88c5125 (extracted column, schematic cell,
+commit df0d395 (extracted column, schematic cell,
 model at the same corners)
 OpenSTA on the routed controller of commit         4.2
 d8b31d9, record runs/ctrl_inputs.txt
 ``make grid`` and ``make yield`` on commit         8
-02036ce, records runs/grid.txt and runs/yield.txt
+df0d395, records runs/grid.txt and runs/yield.txt
 Nominal snm run at ss_cold, ``make plots``         6 (butterflies)
 Magic layout of the column, ``make plots``         9
 ================================================== =========================================

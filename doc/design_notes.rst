@@ -509,8 +509,17 @@ single-bench runs of the bench.
    one that must switch pulls back on its gate as the outputs fall together.
    A read of -3 mV after a read of 1 went to 1, and one of -4 mV went to 0.
    The near-offset rows are judged at ss_cold and fs_cold, where both signs
-   of 3 mV read correctly, and the kept output was left as it is.
+   of 3 mV read correctly, and the kept output was left as it is. The same
+   read went to 1 at the crossing ff, 125 C, 1.95 V with high passives
+   (runs/crossings.txt).
 7. The d track passes beside bl (1.83 fF, 0.03 fF to blb). d changes only on
    the rising clock edge, while the precharge still holds the bitlines, so it
    leaves nothing on the pair at sensing. q couples 1.41 fF to blb and
    switches only after the decision.
+8. The scheme's target of 320 uA of read current at tt was missed by
+   4.3 uA: the whole run of commit df0d395 read 324.3 uA on the extracted
+   column, within the 350 uA limit (the fifth form had read 330.7 uA on its
+   edited netlist). The split by consumer is in
+   doc/attempts/read_current_6.rst. The other targets were met in that run:
+   VBL within 13.4 mV of half supply after every restore phase, offset sigma
+   at most 8.3 mV, access 4.37 ns at ss_cold and standby 40.0 uA at ff_hot.

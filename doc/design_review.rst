@@ -223,11 +223,11 @@ run that covers it.
        an undecided column.
      - The read switches stay closed through integration, and the restore
        drivers take set_b and rst_b, both high until a decision.
-     - access_time, function; row restore_hold on the one-column bench
-       benches/sense_cycle.sp, whose restore pulse comes before the decision
-       in one read, now 0.3 ns ahead of sae at every corner: the pair moved
-       at most 2.02 mV toward the previous data (ss_cold) on the extracted
-       column in the whole run of section 3
+     - access_time, function; rows near_offset_sign and near_offset_hold
+       (benches/near_offset.py), which took the place of restore_hold once
+       the read switches and the restore pulse went (section 6): the pair
+       moved at most 2.01 mV toward the previous data (fs_cold) on the
+       extracted column in the whole run of section 3
    * - R20
      - medium
      - The supply budget did not account for the chains' column loads and the
@@ -245,15 +245,15 @@ run that covers it.
 =================
 
 The CPU time and peak memory of each bench were taken from the whole run of
-`.ci/run` on a clean clone of commit 88c5125, in which `signoff run -j 6`
+`.ci/run` on a clean clone of commit df0d395, in which `signoff run -j 6`
 shared eight cores, with every macro-level bench on the extracted column.
 Every ngspice deck of a bench ends with `rusage all`, so the time is
 ngspice's own elapsed time of each run and the memory its "Maximum ngspice
-program size". The snm, sa_offset and sense_cycle logs of this run print no
-program size, and their memory is that of the whole run of commit d8b31d9.
-The access and read_margin benches are commands; their time is the sum of
-ngspice's elapsed time over the command's block runs and transistor run.
-The following table lists the benches.
+program size". The access, read_margin and near_offset benches are commands;
+their time is the sum of ngspice's elapsed time over the command's runs. The
+snm and sa_offset logs print no program size; their memory is from single
+runs of the same decks (near_offset 164 MB, sa_offset 156 MB). The
+following table lists the benches.
 
 .. list-table::
    :header-rows: 1
@@ -266,57 +266,57 @@ The following table lists the benches.
      - Budget
    * - macro
      - 6
-     - 1639.2 s (fs_cold)
-     - 151.8 min
-     - 3161 MB
-     - 15 CPU min a run, missed by up to 12.4 min
+     - 1785.4 s (tt)
+     - 170.3 min
+     - 2900 MB
+     - 15 CPU min a run, missed by up to 14.8 min
    * - access
-     - 5
-     - 522 s (ss_cold transistor run)
-     - 51.3 min
-     - 3403 MB
-     - block runs 100 to 106 s of ngspice time a corner
-   * - read_margin
-     - 1
-     - 43.9 s (ss_cold path run)
-     - 1.5 min
-     - 1135 MB
+     - 50
+     - 594.3 s (ss_cold transistor run)
+     - 55.8 min
+     - 3145 MB
      - 
    * - read_current
      - 1
-     - 486.3 s (tt)
-     - 8.1 min
-     - 3398 MB
+     - 653.0 s (tt)
+     - 10.9 min
+     - 3140 MB
      - 
    * - standby
      - 1
-     - 159.5 s (ff_hot)
-     - 2.7 min
-     - 3090 MB
+     - 202.8 s (ff_hot)
+     - 3.4 min
+     - 2896 MB
      - 
+   * - read_margin
+     - 9
+     - 63.4 s (ss_cold path run)
+     - 1.9 min
+     - 1108 MB
+     - 
+   * - sa_offset
+     - 200
+     - 7.5 s (ss_cold)
+     - 18.6 min
+     - 156 MB
+     - 4 s a sample, missed (5.6 s on average)
    * - snm
      - 500
      - 1.1 s (fs_cold)
-     - 6.8 min
+     - 6.9 min
      - 32 MB
      - 2 s a sample, met
-   * - sa_offset
-     - 200
-     - 8.1 s (tt)
-     - 18.3 min
-     - 170 MB
-     - 4 s a sample, missed (5.5 s on average)
-   * - sense_cycle
-     - 5
-     - 25.8 s (ss_cold)
-     - 1.7 min
-     - 173 MB
+   * - near_offset
+     - 6 (three a corner, two corners)
+     - 15.3 s (fs_cold)
+     - 1.1 min
+     - 164 MB
      - 
    * - sense_cycle (column.toml)
      - 3
-     - 22.1 s (ss_cold)
-     - 1.0 min
-     - 173 MB
+     - 19.7 s (ss_cold)
+     - 0.9 min
+     - about 170 MB
      - 
    * - ctrl_sim, ctrl_flow
      - 2
@@ -325,41 +325,45 @@ The following table lists the benches.
      - not recorded
      - OpenSTA and Icarus
 
-The planted faults reran the standby bench, the read_margin bench at
-ss_cold and the controller bench (152 s of wall time in signoff's report
-of the macro), and LVS of the column in its own configuration. The whole
-run took 52 min 18 s of wall time and 255.4 CPU minutes of user time by /usr/bin/time, against 180
-CPU minutes (R8), which it misses. The whole run of commit d8b31d9 took
-46 min 34 s and 221.6 CPU minutes; of the 34 minutes more, the macro bench,
-whose deck did not change, took 22.8 min more (129.0 to 151.8 min), so the
-machine's speed varies between runs by more than the deck changes. The
-access bench's column sense run now covers eight reads in the controller's
-cycle; the two runs' access figures were taken by different methods (wall
-time then, ngspice time now), so its share of the difference is not known.
-The macro bench took 148.0 min
-in the first whole run of commit 3732811 and 97.6 min in that of commit
-4865932, on a faster machine. On a machine of two
-cores this run would take more than two hours of wall time. The macro
-bench is more than half of the CPU time, and its 150 ps step is the open
-step_check item. The largest run held 3403 MB, so the Makefile's 3.5 GB
-for each parallel run (R15) still holds.
+The planted faults reran the near_offset bench at ss_cold and fs_cold, the
+read_margin bench at ss_cold and the controller bench (173 s of wall time in
+signoff's report of the macro), and LVS of the column in its own
+configuration. The whole run took 59 min 39 s of wall time and 281.9 CPU
+minutes of user time by /usr/bin/time, against 180 CPU minutes (R8), which
+it misses by 102 minutes. The macro bench alone took 170.3 min. Its six
+runs took 46,400 to 48,100 Newton iterations each, about as many as the
+fifth form of the read scheme on an edited netlist (46,783 at sf_hot), but
+each iteration's device evaluation took about 46% longer (1157 s of matrix
+load at sf_hot against 793 s), with eleven macro-level runs sharing the
+machine for the first half hour. The previous whole run of commit 88c5125
+took 255.4 CPU minutes and 151.8 min for the macro bench. A run on two
+cores, where fewer runs contend for memory, has not been made, so the CPU
+time on the two-core machine of section 4.7 of the architecture is not
+known. The largest run held 3145 MB, so the Makefile's 3.5 GB for each
+parallel run (R15) still holds.
 
 4 Crossings, step checks and runs not made
 ==========================================
 
-Each block's shortest bench (snm, sa_offset, sense_cycle, standby and the
+Each block's shortest bench (snm, sa_offset, near_offset, standby and the
 macro bench, which is the only bench of the decoder, wl_timing and vbl_ref)
-was run once on the schematic at six crossings of the specification's ranges
-by ``make crossings``: ss at -40 C and 1.5 V with typical and with low
-passives, ff at 125 C and 1.5 V with low passives, ff at 125 C and 1.95 V
-with high passives, sf at -40 C and fs at 125 C, both at 1.5 V. The record is
-runs/crossings.txt. Every row held at every crossing. The lowest read SNM,
-127.2 mV, and the lowest snm_gain, 0.579, were both at sf at -40 C, and the
-largest VBL error after a restore phase was 27.1 mV, at ff with high
-passives. At 1.4 V, outside the specification's range, the pair residue
-reached 21.4 mV at ss with typical passives, with no bit error. These crossings
-were run before the column was drawn and have not been rerun on the
-extracted column.
+was run once at six crossings of the specification's ranges by ``make
+crossings`` on commit df0d395, with the extracted column: ss at -40 C and
+1.5 V with typical and with low passives, ff at 125 C and 1.5 V with low
+passives, ff at 125 C and 1.95 V with high passives, sf at -40 C and fs at
+125 C, both at 1.5 V. The record is runs/crossings.txt. Every row held at
+every crossing except near_offset_sign, whose rows are judged only at
+ss_cold and fs_cold: at ff, 125 C, 1.95 V with high passives, the read of
+-3 mV after a read of 1 went to 1, which is the kept output's bias of
+doc/design_notes.rst, section 12, item 6; the pair moved 3.6 mV toward the
+previous data there, and the restore drew 0.11 uA before the decision. VBL
+ended the restore phases at most 12.5 mV from half supply (ss, typical
+passives; 21.7 mV in the crossings run of commit 110f1d7, on the former
+scheme), the pair residue was at most 3.9 mV (7.3 mV then), the offset sigma at most 8.3 mV and standby at most
+32.6 uA. The lowest read SNM, 132.3 mV, and the lowest snm_gain, 0.54, were
+both at sf at -40 C. At 1.4 V, outside the specification's range, no bit
+was wrong at any crossing and the pair residue reached 18.7 mV at ss with
+low passives (190 mV in that run).
 
 The access bench was compared with a run at a 10 ps maximum step on the same
 deck at ss_cold, over its first read, before the StrongARM reached its final
@@ -466,3 +470,124 @@ whole run of section 3.
        doc/attempts/read_current_3.rst.
      - read_current (still missed), pair_residue and vbl_restore (macro
        bench, every corner)
+   * - D8
+     - medium
+     - The redrawn column changed the side edges of col_write, sense_amp and
+       bl_precharge, so D6 had to be repeated.
+     - Diffusion stays at least 0.315 um from the side edges, and the
+       n-wells of sense_amp and bl_precharge still reach both edges. Two
+       copies of the column of commit df0d395 side by side at the 4.80 um
+       pitch, placed by a scratch Magic script, passed the kit's KLayout
+       deck (sky130A_mr, one thread) and Magic's full rules with no marker.
+       A pair of an earlier cut of the same layout at a 4.50 um pitch gave
+       247 markers in the KLayout deck, so the deck does see the abutment.
+     - Not covered by the flow, because only one column is drawn; the
+       scratch pair run is not part of CI
+
+6 Findings on the read scheme
+=============================
+
+The sections "Review of the drawn column" and "Review of the revised read
+scheme" of the Design review of the architecture gave findings R22 to R31,
+which led to the present
+read scheme: the StrongARM's input pair on the bitlines, the restore
+enabled and held by the decision, and no read switch. R26 concerns the
+output load and is not covered yet. Every figure below is from the whole
+run of `.ci/run` on a clean clone of commit df0d395 on the extracted
+column, unless the entry names another run. The findings are listed in the
+following table with the row or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R22
+     - high
+     - Back-to-back reads drew 428.7 uA at tt against 350 uA, about
+       130 uA of it in lines that served the read scheme rather than the
+       sensing.
+     - Read switches, their gate logic, the sense-node equalizer, the write
+       buckets and the rs and rs_b chain removed (doc/attempts/read_current_6.rst).
+       324.3 uA at tt (65.2 uA vdda, 259.0 uA vddp), of which the sense
+       amplifiers take 99.6 uA, the restore 53.4 uA and the precharge lines
+       and pd drivers 66.2 uA
+     - read_current on the extracted column, met
+   * - R23
+     - medium
+     - VBL in back-to-back reads ended 22.7 mV low at ss_cold, because
+       buckets of one size cancel a charge that moves with the corner.
+     - Write buckets removed; the read-share buckets (0.5/0.8) kept. VBL
+       ended the restore phases at most 13.4 mV from half supply (ss_cold;
+       12.0 mV at fs_cold, 6.3 mV at tt, 4.6 mV at ff_hot and sf_hot).
+       At the six crossings of ``make crossings`` on the same commit, at
+       most 12.5 mV (ss, -40 C, typical passives).
+     - vbl_restore at every corner; runs/crossings.txt
+   * - R24
+     - medium
+     - Offset sigma of 10.2 mV at fs_cold, whose 95% upper bound from 40
+       samples was 13.1 mV.
+     - No read switch, a 5/0.3 input pair. Sigma over the same 40 samples
+       with the restore live: 7.4 mV at tt, 6.6 mV at ss_cold, 8.3 mV at
+       ff_hot, 7.2 mV at sf_hot and 6.6 mV at fs_cold; the 95% bound at
+       ff_hot is 10.7 mV. The baseline of 10.2 mV was taken with the restore
+       held off by rs, which no longer exists.
+     - sa_offset, 40 samples at every corner
+   * - R25
+     - low
+     - col_write kept an unused pre_b port and a floating metal-3 piece.
+     - Port and metal removed, with pre, vbl, rs, rs_b, sa_bl and sa_blb.
+     - LVS of the column (signoff/column.toml)
+   * - R27
+     - high
+     - With the StrongARM's gates on the bitlines, a restore that lets go
+       before the inner nodes and the tail have risen leaves their gate
+       charge on floating bitlines.
+     - s_b and r_b rise through 0.42/0.35 pull-ups, and two hold inverters
+       keep the pull-downs on, so the restore holds the pair about 2.5 ns
+       after sae falls at ss_cold, 1.5 ns at fs_cold and 0.7 ns at ff_hot
+       (s_h through 0.75 V in single runs of the near_offset deck), and the
+       precharge returns 3.2 ns after sae falls at ss_cold. Pair residue at most 3.6 mV
+       (ss_cold), VBL as in R23.
+     - vbl_restore and pair_residue at every corner; the net charge of the
+       compared forms in doc/attempts/read_current_4.rst
+   * - R28
+     - high
+     - Without buckets the bleeder of vbl_ref can sink only 2 to 3 fC a
+       column per access, and cannot grow within the standby limit.
+     - vbl_ref unchanged. Standby 40.0 uA at ff_hot.
+     - vbl_restore, standby_current
+   * - R29
+     - medium
+     - The first allocation of the read current (264 to 279 uA) left out
+       switches, the restore of the input gates and the charge-return
+       capacitors.
+     - Allocation restated; target 320 uA, missed by 4.3 uA (324.3 uA, a
+       design note rather than a row).
+     - read_current, split by consumer in doc/attempts/read_current_6.rst
+   * - R30
+     - high
+     - Choosing the scheme on the schematic column, where every figure at
+       stake moved by more than its margin on drawing.
+     - Both ways judged on edited copies of the extracted column
+       (doc/attempts/read_current_4.rst and read_current_5.rst), then the
+       chosen way drawn and judged in the whole run. The near-offset bench
+       found five more faults on the drawn column, each fixed in the layout
+       or the sense amplifier (doc/design_notes.rst, section 12).
+     - The comparison's records; the whole run
+   * - R31
+     - high
+     - The restore_hold bench, the offset bench and the planted fault
+       write_bucket_reset_phase depended on rs and the write buckets.
+     - restore_hold replaced by near_offset_sign and near_offset_hold:
+       reads of 3 mV of both signs after reads of the opposite data at
+       ss_cold and fs_cold, no wrong bit, the pair 2.0 mV at most toward the
+       previous data before the decision, the restore's current before the
+       decision below 1 nA. The offset bench runs with the restore live. The
+       planted fault equalizer_standard_vt draws the inner-node equalizer
+       as a standard-threshold pfet and fails near_offset_sign.
+     - near_offset_sign, near_offset_hold, sa_offset, the faults check

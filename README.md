@@ -50,7 +50,7 @@ The macro contains the blocks shown in the following figure.
 ## 2 Results
 
 The figures below come from the whole run of `.ci/run` on a clean clone of
-commit 88c5125 on 2026-12-26 (`signoff run` on signoff/column.toml and
+commit df0d395 on 2026-12-27 (`signoff run` on signoff/column.toml and
 signoff/microcache.toml, fixed seeds). Every macro-level bench simulates the
 extracted column, with the rest of the macro (decoder, wl_timing, vbl_ref,
 kit buffers and the routed controller as kit transistor cells) from
@@ -58,71 +58,70 @@ schematic and kit SPICE netlists; signoff's table calls such a run "on the
 schematic" because not every block is extracted. The snm bench runs the
 schematic cell, as its rows ask. Figures marked model come from
 model/access.py on block runs at the same corner. Each row is the worst over
-the corners that it names, and rows marked open are listed with their
-reasons in signoff/pending.
+the corners that it names.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
 | function_tt, bit errors | 0 | 0 | tt | extracted column | met |
 | function, bit errors | 0 | 0 | every corner | extracted column | met |
 | function_1v4, bit errors (stretch) | 0 | 0 | tt, 1.4 V | extracted column | met |
-| access_time | at most 5 ns | 4.76 ns | ss_cold, 1.5 V | extracted column | met |
-| model_agreement | at most 15 % | 3.4 % | fs_cold, 1.5 V | model against extracted column | met |
+| access_time | at most 5 ns | 4.37 ns | ss_cold, 1.5 V | extracted column | met |
+| model_agreement | at most 15 % | 0.8 % | ff_hot, 1.5 V | model against extracted column | met |
 | read_snm, lowest of 100 | at least 50 mV | 199.0 mV | sf_hot, 1.5 V | schematic cell | met |
 | write_trip, lowest of 100 | at least 150 mV | 340.0 mV | ff_hot, 1.5 V | schematic cell | met |
 | snm_gain, lowest of 100 (stretch) | at least 1.3 | 0.847 | ss_cold, 1.5 V | schematic cell | missed |
-| sa_offset, sigma of 40 | at most 12 mV | 10.2 mV | fs_cold | extracted column | met |
-| standby_current | at most 50 uA | 41.7 uA | ff_hot | extracted column | met |
-| read_current | at most 350 uA | 428.8 uA | tt | extracted column | open |
+| sa_offset, sigma of 40 | at most 12 mV | 8.3 mV | ff_hot | extracted column | met |
+| standby_current | at most 50 uA | 40.0 uA | ff_hot | extracted column | met |
+| read_current | at most 350 uA | 324.3 uA | tt | extracted column | met |
 | ctrl_bench, failures | 0 | 0 | RTL | Icarus | met |
 | ctrl_reset, unknown outputs | 0 | 0 | RTL | Icarus | met |
 | ctrl_setup_slow, ctrl_hold_slow | slack at least 0 | 0.260 ns, 0.547 ns | ss_n40C_1v44, 5% derate | routed controller, OpenSTA | met |
 | ctrl_setup_fast, ctrl_hold_fast | slack at least 0 | 0.272 ns, 0.139 ns | ff_n40C_1v95, 5% derate | routed controller, OpenSTA | met |
 | ctrl_route | no violation | 0 |  | routed controller | met |
-| vbl_idle (own row) | at most 30 mV | 4.7 mV | sf_hot | extracted column | met |
-| vbl_restore (own row) | at most 30 mV | 25.4 mV | ss_cold | extracted column | met |
-| pair_residue (own row) | at most 10 mV | 2.11 mV | ss_cold | extracted column | met |
+| vbl_idle (own row) | at most 30 mV | 3.4 mV | ff_hot | extracted column | met |
+| vbl_restore (own row) | at most 30 mV | 13.4 mV | ss_cold | extracted column | met |
+| pair_residue (own row) | at most 10 mV | 3.62 mV | ss_cold | extracted column | met |
 | sae_pulses (own row) | at most 1 | 1 | every corner | extracted column | met |
-| restore_hold (own row) | at most 10 mV | 2.33 mV | ss_cold | extracted column | met |
-| read_signal (own row) | at least 100 mV | 260 mV | ss_cold | model | met |
-| sense_resolution (own row, stretch) | at most 1.0 ns | 1.09 ns | fs_cold, 1.5 V | extracted column | missed |
+| near_offset_sign (own row) | 0 wrong bits | 0 | ss_cold, fs_cold | extracted column | met |
+| near_offset_hold (own row) | at most 10 mV | 2.01 mV | fs_cold | extracted column | met |
+| read_signal (own row) | at least 100 mV | 381 mV | ss_cold | model | met |
+| sense_resolution (own row, stretch) | at most 1.0 ns | 0.80 ns | fs_cold, 1.5 V | extracted column | met |
 
 The access time and the model's figure at each corner (1.5 V) are given in
 the following table.
 
 | Corner | Transistors | Model | Difference | Bitline signal at sae (model) |
 |---|---|---|---|---|
-| tt | 2.91 ns | 2.91 ns | 0.2 % | 261 mV |
-| ss_cold | 4.76 ns | 4.77 ns | 0.3 % | 334 mV |
-| ff_hot | 2.17 ns | 2.19 ns | 0.6 % | 208 mV |
-| sf_hot | 2.48 ns | 2.49 ns | 0.5 % | 223 mV |
-| fs_cold | 4.12 ns | 3.98 ns | 3.4 % | 276 mV |
+| tt | 2.92 ns | 2.90 ns | 0.6 % | 376 mV |
+| ss_cold | 4.37 ns | 4.38 ns | 0.2 % | 472 mV |
+| ff_hot | 2.22 ns | 2.20 ns | 0.8 % | 312 mV |
+| sf_hot | 2.55 ns | 2.53 ns | 0.8 % | 328 mV |
+| fs_cold | 3.53 ns | 3.54 ns | 0.4 % | 396 mV |
 
-The model reads within 0.6% of the transistors at four corners and 3.4%
-short at fs_cold, where the StrongARM's decision depends on the levels that
-the previous read leaves on its inner nodes. Its column sense run follows
-the controller's cycle, reads after the opposite data and loads the
-reference with all 16 columns (doc/design_notes.rst, section 10, and
-doc/attempts/model_agreement_4.rst). Of the 428.8 uA of read current,
-68.2 uA was drawn from vdda and 360.6 uA from vddp. The row stays open for a
-change of the read scheme, after three recorded attempts at the present one
-(doc/attempts/read_current_1.rst to read_current_3.rst). Two ways of a new
-scheme were then compared on edited copies of that run's decks, extracted
-column. The StrongARM with its gates on the bitlines and a 5/0.3 input pair
-drew 330.7 uA, read 4.44 ns at ss_cold with 5.9 mV of offset sigma, and
-held VBL within 13.2 mV at every corner, while read switches opened by
-the decision drew 407.1 uA (doc/attempts/read_current_4.rst and
-read_current_5.rst). The new scheme is not drawn yet. The
-sense-amplifier offset sigma was 10.2 mV at fs_cold and 8.8 mV at ss_cold,
-and at most 5.9 mV at the other corners. VBL ended the restore phases at
-most 25.4 mV from half supply (ss_cold), and the pairs within 2.11 mV. The
-column's configuration ended SIGNOFF PASS. The macro's ended SIGNOFF OPEN,
-with read_current alone open among the rows and two parts of the
-project's own not built (signoff/pending). The whole run took 52 min of
-wall time and 255 CPU minutes, against the 180 CPU minutes of the
-architecture's simulation-time budget (doc/design_review.rst, section 3).
-The datasheet (doc/datasheet.rst) gives the model over the supply and
-temperature grid.
+The StrongARM's input pair sits on the bitlines, and the decision itself
+turns the restore on and holds it until the StrongARM has reset, so a read
+switches only the wordline, sae, the precharge lines, the StrongARM, its
+decision and the restore. Of the 324.3 uA of read current, 65.2 uA was
+drawn from vdda and 259.0 uA from vddp, and by consumer the sense
+amplifiers took 99.6 uA, the restore 53.4 uA, the pd drivers 38.6 uA, sae
+and its driver 38.0 uA, the pre lines 27.6 uA, vbl_ref 26.4 uA and the
+cells, decoder and other buffers the remaining 40.7 uA. The two ways
+of this scheme were compared on edited copies of the extracted column before
+it was drawn (doc/attempts/read_current_4.rst and read_current_5.rst), and
+the drawn scheme is recorded in doc/attempts/read_current_6.rst. Reads of
+3 mV of either sign, each after a read of the opposite data, decide
+correctly at ss_cold and fs_cold, and the pair moves at most 2.0 mV toward
+the previous data before the decision. The sense-amplifier offset sigma is
+6.6 to 8.3 mV over the five corners. `make crossings` on the same commit
+held every row at six crossings of the ranges, with the column extracted,
+except that one near-offset read at ff, 125 C and 1.95 V with high passives
+followed the previous data (doc/design_review.rst, section 4; that row is
+judged at ss_cold and fs_cold). Both configurations ended SIGNOFF PASS.
+The whole run took 60 min of wall time and 282 CPU minutes, against the 180
+CPU minutes of the architecture's simulation-time budget
+(doc/design_review.rst, section 3), so signoff/pending lists that budget
+beside two parts of the project's own that are not built. The datasheet (doc/datasheet.rst) gives
+the model over the supply and temperature grid.
 
 ## 3 Layout
 
@@ -214,7 +213,7 @@ prints signoff/pending.
     make bench BENCH=macro CORNER=tt
     make check
 
-A whole `make check` took 47 minutes on eight cores and 222 CPU
+A whole `make check` took 60 minutes on eight cores and 282 CPU
 minutes in all.
 
 ## 6 Tools
