@@ -86,6 +86,15 @@ def mismatch_header(text, seed):
 
 
 class Runner:
+    @classmethod
+    def from_signoff(cls, subfolder):
+        """A runner in SIGNOFF_DIR/subfolder on the corner that signoff's environment names."""
+        missing = [name for name in ("DIR", "HEADER", "NETLIST", "VDD") if f"SIGNOFF_{name}" not in os.environ]
+        if missing:
+            raise KeyError(f"SIGNOFF_{missing[0]}")
+        return cls(Path(os.environ["SIGNOFF_DIR"]) / subfolder, os.environ["SIGNOFF_HEADER"],
+                   os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
+
     def __init__(self, folder, header, netlist, vdd):
         self.folder, self.vdd = Path(folder), vdd
         self.header_text = Path(header).read_text()
@@ -404,13 +413,11 @@ def main(arguments):
     parser.add_argument("--cell-columns", type=int, default=2, help="16 mismatch samples of the cell current each")
     options = parser.parse_args(arguments)
     try:
-        environment = {name: os.environ[f"SIGNOFF_{name}"] for name in ("DIR", "HEADER", "NETLIST", "VDD")}
+        runner = Runner.from_signoff("blocks")
     except KeyError as missing:
         print(f"error: {missing} is not set", file=sys.stderr)
         return 2
     try:
-        runner = Runner(Path(environment["DIR"]) / "blocks", environment["HEADER"], environment["NETLIST"],
-                        float(environment["VDD"]))
         capacitance, loads = column_loads(runner)
         delays, cycle = path_blocks(runner, loads)
         delays.pop("sae_shape")    # the column's sense run replays sae's whole cycle instead

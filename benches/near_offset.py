@@ -15,7 +15,6 @@ gain, and with the charges that put each near-offset read TARGET_MV from zero.
 Only the last run's figures are printed as figures.
 """
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -89,13 +88,11 @@ def inputs(output):
 
 def main():
     try:
-        environment = {name: os.environ[f"SIGNOFF_{name}"] for name in ("DIR", "HEADER", "NETLIST", "VDD")}
+        runner = Runner.from_signoff("near_offset")
     except KeyError as missing:
         print(f"error: {missing} is not set", file=sys.stderr)
         return 2
     try:
-        runner = Runner(Path(environment["DIR"]) / "near_offset", environment["HEADER"], environment["NETLIST"],
-                        float(environment["VDD"]))
         devices = restore_devices(runner.netlist.read_text())
         free = inputs(runner.run("near_offset_free", deck(runner, devices, {1: 0.0, 3: 0.0})))
         probe = inputs(runner.run("near_offset_probe", deck(runner, devices, {k: sign * PROBE_NA for k, sign in READS.items()})))
