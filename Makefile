@@ -86,13 +86,23 @@ $(BUILD)/rtl/sram_ctrl_gates.spice: $(BUILD)/rtl/sram_ctrl_gates.v rtl/write_gat
 
 COLUMN_LEAVES := sram_cell bl_precharge col_write sense_amp
 
-layout: $(BUILD)/layout/column.gds $(BUILD)/column/column.spice
+layout: $(BUILD)/layout/column.gds $(BUILD)/column/column.spice $(BUILD)/leaf/sense_amp.gds
 
 $(BUILD)/layout/column.gds: $(wildcard layout/*.tcl)
 	@mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl < /dev/null > $(@D)/column.log 2>&1
 	@test -s $@ || { tail -40 $(@D)/column.log; echo "magic wrote no $@"; exit 1; }
+
+# The sense amplifier alone, for the LVS of the leaf against its own schematic.
+# It is drawn in a folder of its own, because the column saves its copy of the
+# leaf beside column.gds.
+$(BUILD)/leaf/sense_amp.gds: layout/sense_amp.tcl layout/block_draw.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	echo 'set ::layout_dir $(@D); source layout/sense_amp.tcl' | \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) > $(@D)/sense_amp.log 2>&1
+	@test -s $@ || { tail -40 $(@D)/sense_amp.log; echo "magic wrote no $@"; exit 1; }
 
 # The column's schematic for LVS, with its leaves
 $(BUILD)/column/column.spice: spice/column.sp $(COLUMN_LEAVES:%=$(BUILD)/plain/%.spice)
