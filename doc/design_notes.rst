@@ -523,3 +523,12 @@ single-bench runs of the bench.
    doc/attempts/read_current_6.rst. The other targets were met in that run:
    VBL within 13.4 mV of half supply after every restore phase, offset sigma
    at most 8.3 mV, access 4.37 ns at ss_cold and standby 40.0 uA at ff_hot.
+9. The sense_amp layout labelled eight of its ten schematic ports. The
+   set_b and rst_b tracks, which end at the s and r inverter gates, had no
+   label, so the leaf alone extracted without those two ports and could not
+   be matched against its own schematic. The column, matched as a whole,
+   takes both names from its schematic, and its configuration never
+   extracts the leaf. Both tracks are now ports of the leaf, and
+   signoff/sense_amp.toml matches the leaf by itself. The column's netlist
+   from ``signoff extract signoff/column.toml column`` is the same, byte for
+   byte, before and after the labels.

@@ -483,6 +483,12 @@ whole run of section 3.
        247 markers in the KLayout deck, so the deck does see the abutment.
      - Not covered by the flow, because only one column is drawn; the
        scratch pair run is not part of CI
+   * - D9
+     - low
+     - The sense_amp layout left set_b and rst_b unlabelled, so the leaf
+       alone could not be matched against its own schematic.
+     - Both tracks labelled as ports of the leaf.
+     - LVS of the leaf (signoff/sense_amp.toml)
 
 6 Findings on the read scheme
 =============================

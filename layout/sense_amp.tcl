@@ -342,14 +342,16 @@ proc sense_amp::build {} {
     # Strap pieces and ports
     rect m3 0.66 0.50 0.99 1.30
     rect m3 2.55 10.585 2.88 22.55
-    pin vss  m3 0.66 0.50 0.99 1.30
-    pin vddp m3 2.55 19.50 2.88 21.80
-    pin sae  m1 0 0.20 $width 0.49
-    pin bl   m2 1.04 [expr {$H - 0.20}] 1.24 $H
-    pin s    m2 1.67 [expr {$H - 0.20}] 1.87 $H
-    pin r    m2 2.93 [expr {$H - 0.20}] 3.13 $H
-    pin blb  m2 3.56 [expr {$H - 0.20}] 3.76 $H
-    pin q    m2 4.40 0 4.60 0.20
+    pin vss   m3 0.66 0.50 0.99 1.30
+    pin vddp  m3 2.55 19.50 2.88 21.80
+    pin sae   m1 0 0.20 $width 0.49
+    pin bl    m2 1.04 [expr {$H - 0.20}] 1.24 $H
+    pin s     m2 1.67 [expr {$H - 0.20}] 1.87 $H
+    pin r     m2 2.93 [expr {$H - 0.20}] 3.13 $H
+    pin set_b m2 1.90 31.50 2.04 31.70
+    pin rst_b m2 2.76 31.50 2.90 31.70
+    pin blb   m2 3.56 [expr {$H - 0.20}] 3.76 $H
+    pin q     m2 4.40 0 4.60 0.20
 
     property FIXED_BBOX "0 0 [expr {round($width * 100)}] [expr {round($H * 100)}]"
 }

@@ -150,7 +150,11 @@ KLayout deck and in Magic's full rules, LVS against the schematic column,
 capacitance extraction and one row, column_reads (the one-column bench
 benches/sense_cycle.sp at tt, ss_cold and ff_hot). The macro's configuration
 lists the column with its layout, so every macro-level bench simulates the
-extracted column. The extracted wiring on the main nets of one column is
+extracted column. signoff/sense_amp.toml judges the sense amplifier by
+itself, drawn by the same script, with DRC, LVS against its own schematic,
+extraction, one row on four reads of 30 mV of both signs
+(benches/sense_amp_decide.sp at the same corners) and its width on the
+column pitch. The extracted wiring on the main nets of one column is
 given in the following table (signoff extract, capacitance only).
 
 | Net | Wiring | Net | Wiring |
