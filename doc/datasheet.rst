@@ -110,7 +110,10 @@ of dout at half supply, over reads that flip every output bit, at 1.5 V.
 Each dout is loaded by one kit inverter (sky130_fd_sc_hd__inv_1). The access
 time at each corner is given in the following table, from the transistors
 (extracted column, routed controller as kit transistor cells) and from the
-model of section 8 at the same corner.
+model of section 8 at the same corner. The kit cells of the controller and
+the core come from the kit's SPICE netlists, which carry no junction areas
+or wiring, the clock has 0.2 ns edges through 200 ohm, and every device is
+nominal. Each of these shortens the access.
 
 ========= =============== =========== =====================
 Corner    Transistors     Model       Model against them

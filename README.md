@@ -55,10 +55,11 @@ signoff/microcache.toml, fixed seeds). Every macro-level bench simulates the
 extracted column, with the rest of the macro (decoder, wl_timing, vbl_ref,
 kit buffers and the routed controller as kit transistor cells) from
 schematic and kit SPICE netlists; signoff's table calls such a run "on the
-schematic" because not every block is extracted. The snm bench runs the
-schematic cell, as its rows ask. Figures marked model come from
-model/access.py on block runs at the same corner. Each row is the worst over
-the corners that it names.
+schematic" because not every block is extracted. The kit SPICE netlists
+carry no junction areas or wiring, and the access figures are for nominal
+devices. The snm bench runs the schematic cell, as its rows ask. Figures
+marked model come from model/access.py on block runs at the same corner.
+Each row is the worst over the corners that it names.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
