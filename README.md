@@ -121,8 +121,11 @@ judged at ss_cold and fs_cold). Both configurations ended SIGNOFF PASS.
 The whole run took 60 min of wall time and 282 CPU minutes, against the 180
 CPU minutes of the architecture's simulation-time budget
 (doc/design_review.rst, section 3), so signoff/pending lists that budget
-beside two parts of the project's own that are not built. The datasheet (doc/datasheet.rst) gives
-the model over the supply and temperature grid.
+beside two parts of the project's own that are not built. The whole run of
+commit e443a9e gave the same figures in 261 CPU minutes, and its three
+configurations, signoff/sense_amp.toml among them, ended SIGNOFF PASS.
+The datasheet (doc/datasheet.rst) gives the model over the supply and
+temperature grid.
 
 ## 3 Layout
 
