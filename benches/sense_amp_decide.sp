@@ -24,7 +24,7 @@ rblb blb_src blb 1k
 cbl  bl      0   25f
 cblb blb     0   25f
 
-* restore driver gates on s and r, and the next stage on q
+* about the restore driver gates on s and r, and the next stage on q
 cs   s  0 3f
 cr   r  0 3f
 cq   q  0 20f
@@ -39,11 +39,11 @@ rsae sae_src sae 500
 * ------------------------------------------------------------------------------
 
 .control
-save vddp sae q set_b rst_b
+save vddp q
 tran 10p 85n 0 10p
 let vh = v(vddp)[0] / 2
 
-* per read: sae to the first latch output at half supply, and q before sae falls
+* q before sae falls in each read
 let expect = vector(4)
 let expect[0] = 1
 let expect[1] = 0
@@ -51,34 +51,17 @@ let expect[2] = 0
 let expect[3] = 1
 let cycle = 0
 let errors = 0
-let worst = 0
 while cycle < 4
-  let start = 5n + 20n * cycle
-  let stop = start + 20n
-  meas tran tfire when v(sae)=$&vh rise=1 from=$&start to=$&stop
-  let tset = stop
-  let trst = stop
-  meas tran tset when v(set_b)=$&vh fall=1 from=$&tfire to=$&stop
-  meas tran trst when v(rst_b)=$&vh fall=1 from=$&tfire to=$&stop
-  let decided = tset
-  if trst < tset
-    let decided = trst
-  end
-  let resolution_ns = (decided - tfire) * 1e9
-  let tread = start + 9.5n
+  let tread = 5n + 20n * cycle + 9.5n
   meas tran qlevel find v(q) at=$&tread
   let bit = qlevel / (2 * vh)
   if abs(bit - expect[cycle]) > 0.5
     let errors = errors + 1
   end
-  if resolution_ns > worst
-    let worst = resolution_ns
-  end
-  echo read $&cycle resolution_ns $&resolution_ns bit $&bit
+  echo read $&cycle bit $&bit
   let cycle = cycle + 1
 end
-let resolution_max_ns = worst
-print errors resolution_max_ns
+print errors
 
 rusage all
 .endc

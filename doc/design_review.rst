@@ -320,9 +320,9 @@ following table lists the benches.
      - 
    * - sense_amp_decide (sense_amp.toml)
      - 3
-     - 3.7 s (ff_hot)
+     - 5.0 s (ss_cold)
      - 0.2 min
-     - 52 MB
+     - 51 MB
      - 
    * - ctrl_sim, ctrl_flow
      - 2
@@ -348,10 +348,11 @@ time on the two-core machine of section 4.7 of the architecture is not
 known. The largest run held 3145 MB, so the Makefile's 3.5 GB for each
 parallel run (R15) still holds.
 
-The sense_amp_decide row comes from the whole run of `.ci/run` on a clean
-clone of commit e443a9e, also with `signoff run -j 6` on eight cores, which
-gave every figure of the run above again and took 55 min 24 s of wall time
-and 261.0 CPU minutes of user time.
+The sense_amp_decide row comes from a single `signoff run
+signoff/sense_amp.toml` of the deck as committed. The whole run of `.ci/run`
+on a clean clone of commit e443a9e, also with `signoff run -j 6` on eight
+cores, gave every figure of the run above again and took 55 min 24 s of
+wall time and 261.0 CPU minutes of user time.
 
 4 Crossings, step checks and runs not made
 ==========================================
